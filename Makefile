@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sequencer tt test pytest signoff plots sweeps clean
+
+all: sequencer
+
+# SEQUENCER for d_cosim
+sequencer: build/rtl/frotx_seq.vvp
+
+build/rtl/frotx_seq.vvp: rtl/frotx_seq_cosim.sv rtl/frotx_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# MAIN JOB: one burst at tt, its figures and its spectrum
+tt: sequencer
+	signoff sim signoff/frotx.toml burst --corner tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_burst.py build/signoff/frotx.sim.burst/spec/burst/tt build/plots/burst_tt.png
+
+# TESTS: measurement code, then sign-off of every configuration
+test: pytest signoff
+
+pytest:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+signoff: sequencer
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# LONG RUNS, outside CI
+sweeps: sequencer
+	signoff sim signoff/frotx.toml dco_sweep
+
+clean:
+	rm -rf build

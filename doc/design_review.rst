@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it at the worst corner and reported only faults that they could show. A second set
+of cases came from a later reading of the plan and the specification. Each fault below was fixed in
+the plan or in the circuit, or is still open and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The DCO's lowest code reached 3.41 GHz at ff_cold, above 3.40 GHz, and ss fell short of
+       3.60 GHz at its highest code.
+     - high
+     - Range aimed at 2.3 GHz or less and 5.6 GHz or more at tt, lvt ring devices, the slow end
+       judged at both ss_cold and ss_hot.
+     - ``dco`` bench at all five corners (rows tune_low, tune_high).
+   * - R2
+     - One 0.4 fF switched capacitor on all three stages of a 44 fF node gave a 33 MHz step.
+     - high
+     - The lowest capacitor bits sit on one stage only.
+     - ``dco`` bench, fine_step_mhz at all corners.
+   * - R3
+     - In sleep the first-stage NAND fought drive units that were still enabled, so the ring ran
+       or drew 0.1-0.9 mA.
+     - high
+     - Every drive unit is enabled by its drv bit and en together.
+     - ``burst`` bench idle_ua at the trimmed code, ``wake`` bench idle_drv_all_ua with every
+       drive unit selected (project row idle_all_drive).
+   * - R4
+     - With the bias off the starved delay line floated, so after an odd burst, a reset or a
+       power-up a window fired before dco_en.
+     - high
+     - Bypass devices turn the line into a plain inverter chain while en is low.
+     - ``wake`` bench: one window, sleep with pulse_tgl high, wake again, extra_windows at every
+       corner (project row no_extra_window). Line nodes started opposite to trig are not yet run.
+   * - R5
+     - bpsk changed at the trigger edge, inside the window it steers, and an all-ones seed hid it.
+     - high
+     - bpsk is registered on the falling edge, and the seed 7'h55 starts 1 0 1 0.
+     - ``burst`` bench checks every pulse's polarity against the PRBS (burst_job rows) and bpsk
+       against the reference PRBS (project row bpsk_follows_prbs); ``tests/test_prbs.py``.
+   * - R6
+     - A window of common-mode steps from a dead DCO gave 0.3-0.6 Vpp and counted as a pulse.
+     - high
+     - A pulse counts only with ten zero crossings at 200 mVpp, its main frequency in
+       3244.8-3744.0 MHz and the polarity that the PRBS gives.
+     - Planted fault ``dco_enable_cut`` fails burst_job_tt; ``tests/test_pulses.py``.
+   * - R7
+     - na and nb sit on one side of VDD/2 when pa_en falls, so a VDD/2 crossing can be missing
+       and the release-skew row would fail on a good circuit.
+     - high
+     - Each node is timed to halfway between its value at pa_en's fall and its own rail, worst
+       of four trigger phases; our own target is 6 ps.
+     - The ``release`` bench is not built yet (pending).
+   * - R8
+     - The plan's 500 mVpp swing was the fundamental; the waveform gave 391 mVpp at ss.
+     - high
+     - PA sized for about 200 ohm a path at ss, driver budget 11 pJ for 300 fF.
+     - ``pulse`` bench vpp_mv at all corners (row swing).
+   * - R9
+     - Splitter skew is invisible to one pulse because both PAs share its output, while PA-A
+       against PA-B drive mismatch does move the rejection.
+     - medium
+     - The splitter row stays; PA path mismatch lives in the reserve of the mismatch budget.
+     - ``mismatch`` bench (row mismatch_loss); the ``splitter`` bench is not built yet (pending).
+   * - R10
+     - A full DCO sweep, 32 pulse runs for mismatch and faults on long rows came to about
+       400 CPU-minutes.
+     - high
+     - A CPU budget for each bench, the cap code bisected near the band, windows 4 ns apart,
+       faults on short rows, full sweeps as make targets.
+     - CI wall time recorded in the README.

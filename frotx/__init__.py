@@ -1,0 +1,1 @@
+"""frotx-uwb: measurement and bench code for the IR-UWB transmitter."""

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from frotx import measure, pulses
+
+F0 = 3494.4e6
+STEP = 5e-12
+
+
+def burst(time, start, sign=1, amplitude=0.3, width=2.003e-9, frequency=F0):
+    inside = (time >= start) & (time < start + width)
+    return sign * amplitude * np.sin(2 * np.pi * frequency * (time - start)) * inside
+
+
+def train(signs, spacing=8e-9, **options):
+    time = np.arange(0, spacing * (len(signs) + 1), STEP)
+    value = sum(burst(time, spacing * (k + 0.5), sign, **options) for k, sign in enumerate(signs))
+    return time, value
+
+
+def test_swing_crossings_need_200_mvpp():
+    time = np.arange(0, 2e-9, STEP)
+    assert pulses.swing_crossings(time, 0.15 * np.sin(2 * np.pi * 2.5e9 * time)) == 9
+    assert pulses.swing_crossings(time, 0.09 * np.sin(2 * np.pi * 2.5e9 * time)) == 0
+
+
+def test_four_pulses_following_the_bits():
+    time, value = train([1, -1, 1, -1])
+    found, windows = pulses.count(time, value, [1, 0, 1, 0])
+    assert found == 4 and len(windows) == 4
+
+
+def test_wrong_polarity_is_not_a_pulse_in_either_order():
+    time, value = train([1, 1, -1, -1])
+    assert pulses.count(time, value, [1, 0, 1, 0])[0] == 2
+    time, value = train([-1, 1, -1, -1])
+    assert pulses.count(time, value, [1, 0, 1, 0])[0] == 3
+    time, value = train([-1, -1, 1, 1])
+    assert pulses.count(time, value, [1, 0, 1, 0])[0] == 2
+
+
+def test_common_mode_steps_are_not_pulses():
+    time = np.arange(0, 40e-9, STEP)
+    value = np.zeros_like(time)
+    for k in range(4):
+        start = 4e-9 + 8e-9 * k
+        value += 0.3 * np.exp(-(time - start) / 150e-12) * (time >= start)
+        value -= 0.3 * np.exp(-(time - start - 2e-9) / 150e-12) * (time >= start + 2e-9)
+    found, windows = pulses.count(time, value, [1, 0, 1, 0])
+    assert found == 0 and len(windows) >= 4
+
+
+def test_off_channel_tone_is_not_a_pulse():
+    time, value = train([1, -1, 1, -1], frequency=2.6e9)
+    assert pulses.count(time, value, [1, 0, 1, 0])[0] == 0
+
+
+def test_small_swing_is_not_a_pulse():
+    time, value = train([1, -1, 1, -1], amplitude=0.09)
+    assert pulses.count(time, value, [1, 0, 1, 0])[0] == 0
+
+
+def test_extra_window_is_counted():
+    time, value = train([1, -1, 1, -1, 1])
+    assert pulses.count(time, value, [1, 0, 1, 0])[0] == 5
+
+
+def test_garbled_waveform_is_refused():
+    with pytest.raises(measure.MeasurementError):
+        pulses.count(np.array([0.0, 1.0]), np.array([0.0, np.nan]), [1])
