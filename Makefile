@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer tt test pytest signoff plots sweeps clean
+.PHONY: all sequencer netlists tt test pytest signoff sweeps clean
 
 all: sequencer
 
@@ -11,6 +11,10 @@ sequencer: build/rtl/frotx_seq.vvp
 build/rtl/frotx_seq.vvp: rtl/frotx_seq_cosim.sv rtl/frotx_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# GENERATED NETLISTS
+netlists:
+	cd netlist/gen && $(PYTHON) bias.py > ../frotx_bias.spice && $(PYTHON) pwgen.py > ../frotx_pwgen.spice
 
 # MAIN JOB: one burst at tt, its figures and its spectrum
 tt: sequencer

@@ -12,8 +12,10 @@ SLEEP_AT = 2e-9
 
 def sweep():
     codes = [(drv, cap) for drv in range(dco.DRIVES) for cap in range(dco.CAPS)]
-    lowest = dco.Table().get([(0, dco.CAPS - 1)])[0]
-    values = dco.frequencies(codes, lowest_hz=0.97 * lowest, name="sweep")
+    search = dco.Table()
+    search.get([(0, dco.CAPS - 1)])
+    search.get([(drv, dco.CAPS - 1) for drv in range(1, dco.DRIVES)])
+    values = search.get(codes)
     table = dict(zip(codes, values))
     with open(sim.folder() / "dco_sweep.csv", "w") as out:
         out.write("drv,cap,f_hz\n")

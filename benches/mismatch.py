@@ -17,4 +17,7 @@ matched = pulse_bench.run("matched")
 
 pulse_bench.report(sample, "sample_")
 pulse_bench.report(matched, "matched_")
-print(f"rej_loss_db = {matched['band_rej_db'] - sample['band_rej_db']:.4g}")
+if "band_rej_db" in sample and "band_rej_db" in matched:
+    print(f"rej_loss_db = {matched['band_rej_db'] - sample['band_rej_db']:.4g}")
+else:
+    print("rej_loss_db is not measured: a window of the sample or of the matched case did not come to rest")

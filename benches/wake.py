@@ -27,15 +27,15 @@ def settle(time, value, start, final, swing):
 body = (tx.supplies() + tx.instance(0, 63, 0)
         + tx.driven("bias_en", [BIAS_ON, SLEEP, REWAKE]) + tx.driven("dco_en", [DCO_ON, SLEEP])
         + tx.driven("pulse_tgl", [TOGGLE]) + tx.driven("bpsk", [])
-        + f".tran 10p {STOP:.6g}\n")
+        + f".tran 100p {STOP:.6g} 0 20p\n")
 wave = sim.run("wake", body, ["v(bias_en)", "v(dco_en)", "v(xtx.vbn)", "v(xtx.vbp)", "v(xtx.rf)", "v(xtx.pa_en)"],
                tx.INCLUDES)
 time = wave["time"]
 bias_on = measure.crossings(time, wave["v(bias_en)"], vdd / 2, "rise")[0]
 dco_on = measure.crossings(time, wave["v(dco_en)"], vdd / 2, "rise")[0]
 
-# BIAS SETTLING, to 1% of each gate drive
-end = time <= SLEEP - 0.5e-9
+# BIAS SETTLING, to 1% of each gate drive, before the first window kicks the bias lines
+end = time <= TOGGLE
 vbn_final = wave["v(xtx.vbn)"][end][-1]
 vbp_final = wave["v(xtx.vbp)"][end][-1]
 vbn_time = settle(time[end], wave["v(xtx.vbn)"][end], bias_on, vbn_final, vbn_final)
@@ -63,6 +63,6 @@ print(f"extra_windows = {len(windows) - 1}")
 
 # IDLE WITH EVERY DRIVE UNIT SELECTED (finding R3)
 body = (tx.supplies() + tx.instance(7, 0, 63) + tx.driven("bias_en", []) + tx.driven("dco_en", [])
-        + tx.driven("pulse_tgl", []) + tx.driven("bpsk", []) + ".tran 10p 20n\n")
+        + tx.driven("pulse_tgl", []) + tx.driven("bpsk", []) + ".tran 100p 20n 0 1n\n")
 idle = sim.run("idle", body, ["i(vsup)"], tx.INCLUDES)
 print(f"idle_drv_all_ua = {-measure.average(idle['time'], idle['i(vsup)'], 10e-9, 20e-9) * 1e6:.4g}")

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,13 +13,14 @@ CAPS = 64                   # binary cap[5:0], a higher code is slower
 TARGET_HZ = 3494.4e6
 BAND_HZ = (3.40e9, 3.60e9)
 
-EN_RISE = 50e-12
+POWER_UP = 50e-12
+EN_RISE = 0.3e-9
 SKIP = 2                    # rising edges of out left out while the ring settles
-CYCLES = 4                  # whole periods measured after them
-FIRST_RISE = 0.9e-9         # out's first rise comes 0.6-0.8 ns after en at every corner
+CYCLES = 3                  # whole periods measured after them
+FIRST_RISE = 0.8e-9         # out's first rise comes 0.45-0.75 ns after en at every corner
 STEP = 4e-12                # largest time step
 BATCH = 2                   # DCO instances in one ngspice run
-WORKERS = 2                 # ngspice runs at once
+WORKERS = 1                 # one ngspice run at a time: signoff gives a bench one core
 
 runs = itertools.count(1)
 
@@ -60,23 +62,29 @@ def pins(drv, cap):
 
 
 def stop_time(lowest_hz, skip=SKIP, cycles=CYCLES):
-    return FIRST_RISE + (skip + cycles + 1) / lowest_hz
+    return EN_RISE + FIRST_RISE + (skip + cycles + 1) / lowest_hz
 
 
 def run_batch(name, codes, lowest_hz, skip=SKIP, cycles=CYCLES):
-    """One ngspice run of several DCOs, each with its own load, all on one vdd source."""
+    """One ngspice run of several DCOs, each with its own load, all on one vdd source.
+
+    The run powers up from 0 V with en low (uic) instead of solving an operating point first. With the
+    splitter attached, the operating point needed gmin stepping at ff_cold, 6 s of a 14 s run.
+    """
     vdd = sim.corner_vdd()
     load = splitter_load()
-    lines = [f"vsup vdd 0 {vdd}", "vgnd vss 0 0", f"ven en 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 20e-12} {vdd})"]
+    lines = [f"vsup vdd 0 pwl(0 0 {POWER_UP} {vdd})", "vgnd vss 0 0",
+             f"ven en 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 20e-12} {vdd})"]
     for index, (drv, cap) in enumerate(codes):
         lines.append(f"xdco{index} vdd vss en {pins(drv, cap)} o{index} frotx_dco")
         lines.append(load.format(i=index))
-    lines.append(f".tran 1p {stop_time(lowest_hz, skip, cycles):.4g} 0 {STEP}")
+    lines.append(f".tran 1p {stop_time(lowest_hz, skip, cycles):.4g} 0 {STEP} uic")
     signals = [f"v(o{index})" for index in range(len(codes))]
     wave = sim.run(name, "\n".join(lines), signals)
     result = []
     for signal in signals:
         rises = measure.crossings(wave["time"], wave[signal], vdd / 2, "rise")
+        rises = rises[rises > EN_RISE]
         if rises.size < skip + cycles + 1:
             raise measure.MeasurementError(f"{name}: {signal} gave {rises.size} rising edges, "
                                            f"{skip + cycles + 1} needed (code too slow, or dead)")
@@ -87,49 +95,63 @@ def run_batch(name, codes, lowest_hz, skip=SKIP, cycles=CYCLES):
 def frequencies(codes, lowest_hz=3.0e9, name="dco", batch=BATCH):
     """Frequencies (Hz) of the DCO at CODES, (drv_count, cap_code) pairs, loaded by the splitter.
 
-    LOWEST_HZ sets the transient's length and must not exceed the slowest code's frequency. Batches
-    run on two ngspice processes at once.
+    LOWEST_HZ, one value or one for each code, sets the transient's length and must not exceed the
+    code's frequency. Batches run on two ngspice processes at once.
     """
     codes = [(int(drv), int(cap)) for drv, cap in codes]
-    groups = [codes[start:start + batch] for start in range(0, len(codes), batch)]
-    names = [f"{name}{next(runs):03d}" for group in groups]
+    floors = list(lowest_hz) if isinstance(lowest_hz, (list, tuple)) else [lowest_hz] * len(codes)
+    jobs = []
+    for start in range(0, len(codes), batch):
+        jobs.append((f"{name}{next(runs):03d}", codes[start:start + batch], min(floors[start:start + batch])))
     with ThreadPoolExecutor(WORKERS) as pool:
-        parts = list(pool.map(lambda job: run_batch(job[0], job[1], lowest_hz), zip(names, groups)))
+        parts = list(pool.map(lambda job: run_longer_if_short(*job), jobs))
     return [value for part in parts for value in part]
+
+
+def run_longer_if_short(name, codes, lowest_hz):
+    try:
+        return run_batch(name, codes, lowest_hz)
+    except measure.MeasurementError as error:
+        print(f"{error}; running {name} again, twice as long", file=sys.stderr)
+        return run_batch(f"{name}_long", codes, lowest_hz / 2)
 
 
 # CODE SEARCH
 SLOPE = 0.0033              # period change of one cap LSB, a first guess for the search only
 DRIVE_SLOPE = 0.07          # frequency change of one drive unit, a first guess only
-ACCEPT = 0.05               # a drive level whose mid cap code is this close (log) holds the target
+ACCEPT = 0.07               # a drive level whose mid cap code is this close (log) holds the target
 
 
 class Table:
     """Frequencies of the codes simulated so far. Frequency must rise with drv and fall with cap."""
 
-    def __init__(self, simulate=None):
-        self.simulate = simulate or self.spice
+    def __init__(self, simulate=None, floor_hz=1.2e9):
+        self.simulate = simulate or frequencies
+        self.floor_hz = floor_hz
         self.values = {}
 
-    @staticmethod
-    def spice(codes, lowest_hz):
-        try:
-            return frequencies(codes, lowest_hz)
-        except measure.MeasurementError:
-            return frequencies(codes, lowest_hz / 2, name="dco_long")
-
     def floor(self, code):
-        """A lower bound of a code's frequency from the codes already simulated."""
+        """A lower bound of a code's frequency from the codes already simulated, or a guess from the
+        cap range (a quarter below any code of its drive level) when there is none."""
         drv, cap = code
         below = [value for (other_drv, other_cap), value in self.values.items()
                  if other_drv <= drv and other_cap >= cap]
-        return 0.97 * max(below) if below else 1.2e9
+        if below:
+            return 0.97 * max(below)
+        level = [value for (other_drv, other_cap), value in self.values.items() if other_drv == drv]
+        return 0.75 * min(level) if level else self.floor_hz
 
     def get(self, codes):
-        missing = [code for code in dict.fromkeys(codes) if code not in self.values]
+        """Frequencies of CODES, simulating those not yet known, the slowest together."""
+        missing = sorted((code for code in dict.fromkeys(codes) if code not in self.values), key=self.floor)
         if missing:
-            lowest = min(self.floor(code) for code in missing)
-            self.values.update(zip(missing, self.simulate(missing, lowest)))
+            floors = [self.floor(code) for code in missing]
+            try:
+                found = self.simulate(missing, floors)
+            except measure.MeasurementError:
+                # a code slower than its guessed floor runs out of edges: run once more, twice as long
+                found = self.simulate(missing, [floor / 2 for floor in floors])
+            self.values.update(zip(missing, found))
         return [self.values[code] for code in codes]
 
     def boundary(self, drv, level_hz):
@@ -143,13 +165,16 @@ class Table:
                 raise SearchError(f"frequency does not fall with the cap code at drv {drv}")
             if high - low <= 1:
                 return low, high
-            if low >= 0 and high < CAPS and attempt < 4:
+            if attempt >= 8:
+                pivot = (low + high) / 2
+            elif low >= 0 and high < CAPS:
                 period_low, period_high = 1 / known[low], 1 / known[high]
                 pivot = low + (1 / level_hz - period_low) / (period_high - period_low) * (high - low)
-            elif low >= 0 and attempt < 4:
-                pivot = low + math.log(known[low] / level_hz) / SLOPE
-            elif high < CAPS and attempt < 4:
-                pivot = high - math.log(level_hz / known[high]) / SLOPE
+            elif low >= 0:
+                # one side known: overshoot the slope guess so that the next step brackets the level
+                pivot = low + 1.5 * math.log(known[low] / level_hz) / SLOPE + 1
+            elif high < CAPS:
+                pivot = high - 1.5 * math.log(level_hz / known[high]) / SLOPE - 1
             else:
                 pivot = (low + high) / 2
             pivot = min(max(round(pivot), low + 1), high - 1)
@@ -160,11 +185,11 @@ class Table:
 def nearest_code(target_hz=TARGET_HZ, simulate=None):
     """(drv_count, cap_code, frequency) of the code nearest TARGET_HZ.
 
-    The drive level is searched on f(drv, 32), which rises with drv, until the target lies within 5 %
+    The drive level is searched on f(drv, 32), which rises with drv, until the target lies within 7 %
     of it or between two neighbouring levels. The cap code is then bisected at that level.
     SIMULATE(codes, lowest_hz) returns the frequencies of CODES.
     """
-    table = Table(simulate)
+    table = Table(simulate, floor_hz=0.7 * target_hz)
     middle = CAPS // 2
     low, high, drv = -1, DRIVES, 3
     while True:
@@ -202,7 +227,8 @@ def band_table(simulate=None, band=BAND_HZ):
     """
     table = Table(simulate)
     low_hz, high_hz = band
-    table.get([(0, CAPS - 1), (DRIVES - 1, 0)])
+    table.get([(0, CAPS - 1)])
+    table.get([(DRIVES - 1, 0)])
 
     def first(condition):
         low, high = -1, DRIVES

@@ -77,8 +77,12 @@ def judge(time, value, start, stop):
     return {"crossings": crossings, "vpp": swing, "frequency": frequency, "good": good}
 
 
-def count(time, value, expected_bits, step=5e-12):
-    """RF pulses whose polarity, against the first, follows EXPECTED_BITS; and the windows judged."""
+def count(time, value, expected_bits, anchors=None, step=5e-12):
+    """RF pulses whose polarity, against the first, follows EXPECTED_BITS; and the windows judged.
+
+    Windows are compared from their ANCHORS (the trigger edges), where the free-running DCO has
+    the same phase in every window; without anchors, from the start of their activity.
+    """
     time, value = measure._check(time, value)
     uniform = np.arange(time[0], time[-1], step)
     wave = np.interp(uniform, time, value)
@@ -87,17 +91,24 @@ def count(time, value, expected_bits, step=5e-12):
         lo, hi = max(uniform[0], start - MARGIN[0]), min(uniform[-1], stop + MARGIN[1])
         windows.append(judge(uniform, wave, lo, hi) | {"start": start, "stop": stop})
     good = [window for window in windows if window["good"]]
+    for window in good:
+        window["anchor"] = window["start"]
+        if anchors is not None:
+            before = [anchor for anchor in anchors if anchor <= window["start"]]
+            if not before:
+                raise measure.MeasurementError(f"window at {window['start']:.4g} s has no trigger before it")
+            window["anchor"] = max(before)
     pulses = 0
     if good:
-        length = int(round(min(w["stop"] - w["start"] for w in good) / step))
+        length = int(round(min(w["stop"] - w["anchor"] for w in good) / step))
         first = good[0]
-        reference = wave[(uniform >= first["start"])][:length]
+        reference = wave[(uniform >= first["anchor"])][:length]
         period = 1 / first["frequency"]
         for index, window in enumerate(good):
             if index >= len(expected_bits):
                 pulses += 1
                 continue
-            other = wave[(uniform >= window["start"])][:length]
+            other = wave[(uniform >= window["anchor"])][:length]
             sign = polarity(reference, other, step, period / 4)
             wanted = 1 if expected_bits[index] == expected_bits[0] else -1
             window["polarity_ok"] = sign == wanted

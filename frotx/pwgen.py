@@ -1,5 +1,6 @@
 """Pulse-width generator benches: windows measured from waveforms, and the bias trim search."""
 
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,7 @@ PA_CORE = ROOT / "netlist" / "frotx_pa_core.spice"
 
 # PWL edges of the bench sources, ahead of the kit buffers
 EDGE = 50e-12
+STEP = 20e-12
 
 SIGNALS = ["v(trig)", "v(pa_en)", "v(pa_enb)", "v(pc)", "v(pd)", "v(vbn)", "v(vbp)"]
 
@@ -114,35 +116,50 @@ def windows(time, trig, pa_en, pc, pd, pa_enb=None, vdd=None):
     return found
 
 
-# ---- benches ----
+# BENCHES
 
 def stand_in_loads():
-    """Gate loads of the PA core's inputs, used until its netlist exists."""
+    """MOS gate loads equal to the PA core's inputs (pa_en 67 fF, pa_enb 76 fF, pc 67 fF, pd 36 fF at tt).
+
+    The trim search uses these rather than the core itself, which takes about four times as long to run.
+    """
     return "\n".join([
-        "xlen 0 pa_en 0 0 sky130_fd_pr__nfet_01v8 w=95 l=0.15 ad=27.55 as=27.55 pd=190.6 ps=190.6",
-        "xlenb vdd pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w=114 l=0.15 ad=33.06 as=33.06 pd=228.6 ps=228.6",
-        "xlpc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=57 l=0.15 ad=16.53 as=16.53 pd=114.6 ps=114.6",
-        "xlpd 0 pd 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+        "xlen 0 pa_en 0 0 sky130_fd_pr__nfet_01v8 w=53 l=0.15 ad=15.37 as=15.37 pd=106.6 ps=106.6",
+        "xlenb vdd pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6",
+        "xlpc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6",
+        "xlpd 0 pd 0 0 sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58",
     ])
 
 
-def pa_loads():
-    """The PA core itself when it exists, else its stand-in gate loads."""
-    if not PA_CORE.exists():
-        return stand_in_loads(), ()
+def _pa_core_listed():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    return bool(netlist) and ".subckt frotx_pa_core" in Path(netlist).read_text().lower()
+
+
+def pa_loads(supply="vdd"):
+    """The PA core itself when it exists, else its stand-in gate loads.
+
+    The core's input is held low and every unit is on, into the antenna model. A SUPPLY other than
+    vdd gets its own source, so that the core's current can be read apart.
+    """
+    if not (_pa_core_listed() or PA_CORE.exists()):
+        return stand_in_loads()
     units = " ".join(["vdd"] * 8)
-    text = "\n".join([
-        "vrf rf 0 0",
-        f"xpa vdd 0 rf pa_en pa_enb pc pd {units} out frotx_pa_core",
-        "rant out 0 50",
-        "cant out 0 0.5p",
+    return "\n".join([
+        "vpain pa_in 0 0",
+        f"vsuppa {supply} 0 {{vdd}}" if supply != "vdd" else "",
+        f"xpa {supply} vss pa_in pa_en pa_enb pc pd {units} pa_out frotx_pa_core",
+        "rant pa_out 0 50",
+        "cant pa_out 0 0.5p",
     ])
-    return text, ()
 
 
-def body(code, trig_edges, en_edges, stop, trig_start=0, loads=None, extra=""):
-    """Bias and pwgen with their loads, trig and en from PWL through kit buffers."""
-    loads = pa_loads()[0] if loads is None else loads
+def body(code, trig_edges, en_edges, stop, trig_start=0, en_start=0, loads=None, extra="", split_supply=False):
+    """Bias and pwgen with their loads, trig and en from PWL through kit buffers.
+
+    With split_supply the bias has its own source (vsupb), so that its current can be read apart.
+    """
+    loads = stand_in_loads() if loads is None else loads
 
     def pwl(name, start, edges):
         level, points = start, [f"0 {{{start}*vdd}}"]
@@ -153,12 +170,13 @@ def body(code, trig_edges, en_edges, stop, trig_start=0, loads=None, extra=""):
 
     return "\n".join([
         "vsup vdd 0 {vdd}",
+        "vsupb vddb 0 {vdd}" if split_supply else "",
         "vgnd vss 0 0",
         pwl("trig", trig_start, trig_edges),
-        pwl("en", 0, en_edges),
+        pwl("en", en_start, en_edges),
         "xbuftrig trig_src 0 0 vdd vdd trig sky130_fd_sc_hd__buf_2",
         "xbufen en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-        f"xbias vdd 0 en {sim.bits(code, 6, 'code')} vbn vbp frotx_bias",
+        f"xbias {'vddb' if split_supply else 'vdd'} 0 en {sim.bits(code, 6, 'code')} vbn vbp frotx_bias",
         "xpw vdd 0 en vbn vbp trig pa_en pa_enb pc pd frotx_pwgen",
         "* wire-load estimates: 30 um bias to pwgen, 60 um pwgen to pa_core",
         "cwvbn vbn 0 6f",
@@ -169,7 +187,9 @@ def body(code, trig_edges, en_edges, stop, trig_start=0, loads=None, extra=""):
         "cwpd pd 0 12f",
         loads,
         extra,
-        f".tran 10p {stop:.6g}",
+        # a stop time that is a whole number of steps ended some runs in "timestep too small" at the
+        # last point, so the stop is moved off the step grid
+        f".tran {STEP:.3g} {stop + STEP / 3:.6g} 0 {STEP:.3g}",
     ])
 
 
@@ -192,19 +212,20 @@ def settle_time(time, value, start, final_at, share=0.01):
 
 
 def includes():
-    return [sim.STDCELLS] + ([PA_CORE] if PA_CORE.exists() else [])
+    if PA_CORE.exists() and not _pa_core_listed():
+        return [sim.STDCELLS, PA_CORE]
+    return [sim.STDCELLS]
 
 
-# en rises at 1 ns, the first window fires two sequencer cycles later
-WAKE = 1e-9
-FIRST = WAKE + 16e-9
-SPACING = 5e-9
+# the trim runs start from the operating point with en high, so the bias is settled at once
+TRIM_START = 0.3e-9
+TRIM_SPACING = 4.7e-9
 
 
-def fire(code, name="pwgen_trim"):
-    """Wake the bias, fire a rising and a falling window, and return both."""
-    edges = [FIRST, FIRST + SPACING]
-    data = sim.run(name, body(code, edges, [WAKE], FIRST + 2 * SPACING), SIGNALS, includes())
+def fire(code, name="pwgen_trim", spacing=TRIM_SPACING):
+    """Fire a rising and a falling window at CODE from a settled bias, and return both."""
+    edges = [TRIM_START, TRIM_START + spacing]
+    data = sim.run(name, body(code, edges, [], TRIM_START + 2 * spacing, en_start=1), SIGNALS, includes())
     found = windows(data["time"], data["v(trig)"], data["v(pa_en)"], data["v(pc)"], data["v(pd)"],
                     data["v(pa_enb)"], sim.corner_vdd())
     if sorted(window.edge for window in found) != ["fall", "rise"]:
@@ -228,16 +249,17 @@ def trim_bias(target_ns=2.00, codes=64):
     def worse(code):
         return max(widths(code), key=lambda width: abs(width - target_ns))
 
+    # the ends are taken as bracketing the target, and checked only if the search ends on them
     low, high = 0, codes - 1
-    if np.mean(widths(low)) <= target_ns:
-        return low, worse(low)
-    if np.mean(widths(high)) >= target_ns:
-        return high, worse(high)
     while high - low > 1:
         middle = (low + high) // 2
         if np.mean(widths(middle)) >= target_ns:
             low = middle
         else:
             high = middle
+    if high == codes - 1 and np.mean(widths(high)) > target_ns:
+        return high, worse(high)
+    if low == 0 and np.mean(widths(low)) < target_ns:
+        return low, worse(low)
     best = min((low, high), key=lambda code: abs(worse(code) - target_ns))
     return best, worse(best)

@@ -2,8 +2,8 @@
 .subckt frotx_dco vdd vss en drv6 drv5 drv4 drv3 drv2 drv1 drv0 cap5 cap4 cap3 cap2 cap1 cap0 out
 
 * The ring's pull-ups are pfet_01v8 at L 0.15, not pfet_01v8_lvt, whose bins start at L 0.35. The
-* longer lvt device gives less current for its gate load: with it the top code reached 2.84 GHz
-* at ss_hot against 4.03 GHz with pfet_01v8, in an otherwise equal ring.
+* longer lvt device gives less current for its gate load. In an earlier sizing of this ring, lvt
+* pull-ups brought the top code at ss_hot down from 4.03 GHz to 2.84 GHz.
 
 * DRIVE ENABLES
 * Each unit runs only when its drv bit and en are both high, so no unit fights the stage-1 NAND in sleep.
@@ -52,104 +52,104 @@ xmge6n e6 eb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * STAGE 1
 * A NAND with en stops the ring with n1 high, n2 low and n3 high.
-xms1p n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base pull-up, twice the nfet for the slower pfet
+xms1p n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ base pull-up, twice the nfet for the slower pfet
 xms1e n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds n1 high in sleep
-xms1n n1 n3 s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the base nfet, in series with en
-xms1m s1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ en switch, as wide as its partner
-xmu10p n1 n3 up10 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu10q up10 eb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu10n n1 n3 un10 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu10m un10 e0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu11p n1 n3 up11 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu11q up11 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu11n n1 n3 un11 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu11m un11 e1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu12p n1 n3 up12 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu12q up12 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu12n n1 n3 un12 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu12m un12 e2 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu13p n1 n3 up13 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu13q up13 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu13n n1 n3 un13 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu13m un13 e3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu14p n1 n3 up14 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu14q up14 eb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu14n n1 n3 un14 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu14m un14 e4 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu15p n1 n3 up15 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu15q up15 eb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu15n n1 n3 un15 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu15m un15 e5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu16p n1 n3 up16 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu16q up16 eb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu16n n1 n3 un16 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu16m un16 e6 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
+xms1n n1 n3 s1 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice the base nfet, in series with en
+xms1m s1 en vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ en switch, as wide as its partner
+xmu10p n1 n3 up10 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu10q up10 eb0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu10n n1 n3 un10 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu10m un10 e0 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu11p n1 n3 up11 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu11q up11 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu11n n1 n3 un11 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu11m un11 e1 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu12p n1 n3 up12 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu12q up12 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu12n n1 n3 un12 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu12m un12 e2 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu13p n1 n3 up13 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu13q up13 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu13n n1 n3 un13 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu13m un13 e3 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu14p n1 n3 up14 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu14q up14 eb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu14n n1 n3 un14 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu14m un14 e4 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu15p n1 n3 up15 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu15q up15 eb5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu15n n1 n3 un15 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu15m un15 e5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu16p n1 n3 up16 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu16q up16 eb6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu16n n1 n3 un16 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu16m un16 e6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
 cw1 n1 vss 3f $ wire load estimate of a stage node
 
 * STAGE 2
-xms2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base pull-up, twice the nfet for the slower pfet
-xms2n n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ base drive, sets the lowest drive code
-xmu20p n2 n1 up20 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu20q up20 eb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu20n n2 n1 un20 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu20m un20 e0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu21p n2 n1 up21 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu21q up21 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu21n n2 n1 un21 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu21m un21 e1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu22p n2 n1 up22 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu22q up22 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu22n n2 n1 un22 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu22m un22 e2 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu23p n2 n1 up23 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu23q up23 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu23n n2 n1 un23 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu23m un23 e3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu24p n2 n1 up24 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu24q up24 eb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu24n n2 n1 un24 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu24m un24 e4 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu25p n2 n1 up25 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu25q up25 eb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu25n n2 n1 un25 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu25m un25 e5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu26p n2 n1 up26 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu26q up26 eb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu26n n2 n1 un26 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu26m un26 e6 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
+xms2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ base pull-up, twice the nfet for the slower pfet
+xms2n n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ base drive, sets the lowest drive code
+xmu20p n2 n1 up20 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu20q up20 eb0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu20n n2 n1 un20 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu20m un20 e0 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu21p n2 n1 up21 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu21q up21 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu21n n2 n1 un21 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu21m un21 e1 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu22p n2 n1 up22 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu22q up22 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu22n n2 n1 un22 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu22m un22 e2 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu23p n2 n1 up23 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu23q up23 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu23n n2 n1 un23 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu23m un23 e3 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu24p n2 n1 up24 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu24q up24 eb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu24n n2 n1 un24 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu24m un24 e4 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu25p n2 n1 up25 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu25q up25 eb5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu25n n2 n1 un25 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu25m un25 e5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu26p n2 n1 up26 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu26q up26 eb6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu26n n2 n1 un26 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu26m un26 e6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
 cw2 n2 vss 3f $ wire load estimate of a stage node
 
 * STAGE 3
-xms3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base pull-up, twice the nfet for the slower pfet
-xms3n n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ base drive, sets the lowest drive code
-xmu30p n3 n2 up30 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu30q up30 eb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu30n n3 n2 un30 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu30m un30 e0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu31p n3 n2 up31 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu31q up31 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu31n n3 n2 un31 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu31m un31 e1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu32p n3 n2 up32 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu32q up32 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu32n n3 n2 un32 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu32m un32 e2 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu33p n3 n2 up33 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu33q up33 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu33n n3 n2 un33 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu33m un33 e3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu34p n3 n2 up34 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu34q up34 eb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu34n n3 n2 un34 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu34m un34 e4 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu35p n3 n2 up35 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu35q up35 eb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu35n n3 n2 un35 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu35m un35 e5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
-xmu36p n3 n2 up36 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit input, twice the nfet
-xmu36q up36 eb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ unit enable, 4x so the stack costs little
-xmu36n n3 n2 un36 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit input, a drive step under the cap range
-xmu36m un36 e6 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ unit enable, 4x so the stack costs little
+xms3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ base pull-up, twice the nfet for the slower pfet
+xms3n n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ base drive, sets the lowest drive code
+xmu30p n3 n2 up30 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu30q up30 eb0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu30n n3 n2 un30 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu30m un30 e0 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu31p n3 n2 up31 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu31q up31 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu31n n3 n2 un31 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu31m un31 e1 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu32p n3 n2 up32 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu32q up32 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu32n n3 n2 un32 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu32m un32 e2 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu33p n3 n2 up33 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu33q up33 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu33n n3 n2 un33 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu33m un33 e3 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu34p n3 n2 up34 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu34q up34 eb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu34n n3 n2 un34 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu34m un34 e4 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu35p n3 n2 up35 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu35q up35 eb5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu35n n3 n2 un35 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu35m un35 e5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
+xmu36p n3 n2 up36 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ unit input, twice the nfet
+xmu36q up36 eb6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62 $ unit enable, 4x so the stack costs little
+xmu36n n3 n2 un36 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ unit input, a drive step under the cap range
+xmu36m un36 e6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ unit enable, 4x so the stack costs little
 cw3 n3 vss 3f $ wire load estimate of a stage node
 
 * CAPACITOR BANK
@@ -160,49 +160,52 @@ cw3 n3 vss 3f $ wire load estimate of a stage node
 * whose L was tuned in simulation to weigh 4.0 LSB, and bit 5 holds exactly the devices of bits 2 to 4
 * node by node plus one on n2, so the mid-code step does not depend on node weights.
 * Each line has its own inverter, scaled with its devices, so every device sees the same line bounce.
+* The nfets are four times the minimum for each four-unit device, which keeps that bounce small; with
+* plain minimum inverters bit 5 weighed 2 % more than bits 2 to 4 together.
 xmp02p pl02 cap0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the line's devices
 xmp02n pl02 cap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the line's devices
-xmc020 pl02 n2 pl02 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+xmc020 pl02 n2 pl02 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
 xmp12p pl12 cap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the line's devices
 xmp12n pl12 cap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
-xmc120 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
-xmc121 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+xmc120 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+xmc121 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
 xmp22p pl22 cap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
 xmp22n pl22 cap2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmc220 pl22 n2 pl22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc220 pl22 n2 pl22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp31p pl31 cap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
 xmp31n pl31 cap3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmc310 pl31 n1 pl31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc310 pl31 n1 pl31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp33p pl33 cap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
 xmp33n pl33 cap3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmc330 pl33 n3 pl33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc330 pl33 n3 pl33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp41p pl41 cap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
 xmp41n pl41 cap4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
-xmc410 pl41 n1 pl41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc411 pl41 n1 pl41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc410 pl41 n1 pl41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc411 pl41 n1 pl41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp43p pl43 cap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
 xmp43n pl43 cap4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
-xmc430 pl43 n3 pl43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc431 pl43 n3 pl43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc430 pl43 n3 pl43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc431 pl43 n3 pl43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp51p pl51 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ scaled with the line's devices
 xmp51n pl51 cap5 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ scaled with the line's devices
-xmc510 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc511 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc512 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc510 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc511 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc512 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp52p pl52 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
 xmp52n pl52 cap5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
-xmc520 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc521 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc520 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc521 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 xmp53p pl53 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ scaled with the line's devices
 xmp53n pl53 cap5 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ scaled with the line's devices
-xmc530 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc531 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc532 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.43 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc530 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc531 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc532 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 
 * OUTPUT BUFFER
-* Taken from n3, which is high in sleep, so the off devices here are the nfets, which leak less.
-xmb1p ob n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, to load n3 lightly
-xmb1n ob n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, to load n3 lightly
-xmb2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the splitter input and 4 fF of wire
-xmb2n out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the splitter input and 4 fF of wire
+* n3 has a duty cycle of 44-46 %. The pfet-heavy second inverter brings out to 48-50 % at full swing
+* into the splitter's input.
+xmb1p ob n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ sized with the second inverter for the duty cycle
+xmb1n ob n3 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sized with the second inverter for the duty cycle
+xmb2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 22 fF of splitter input and wire
+xmb2n out ob vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ about 22 fF of splitter input and wire
 .ends

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from frotx import psd, sim  # noqa: E402
 
 run, target = Path(sys.argv[1]), Path(sys.argv[2])
-wave = sim.read(run / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(busy)"])
+wave = sim.read(run / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(busy)", "v(pulse_tgl)"])
 time, pad = wave["time"], wave["v(pad)"]
 busy = time[wave["v(busy)"] > wave["v(busy)"].max() / 2]
 keep = (time >= busy[0] - 2e-9) & (time <= busy[-1] + 5e-9)

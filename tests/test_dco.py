@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from frotx import dco
+from frotx import dco, measure
 
 MHZ = 1e6
 
@@ -20,7 +20,8 @@ def simulator(frequency, log=None):
         if log is not None:
             log.extend(codes)
         values = [frequency(*code) for code in codes]
-        assert min(values) >= lowest_hz, "transient too short for a code it was asked for"
+        if any(value < floor for value, floor in zip(values, lowest_hz)):
+            raise measure.MeasurementError("transient too short for a code it was asked for")
         return values
     return simulate
 

@@ -68,3 +68,23 @@ def test_extra_window_is_counted():
 def test_garbled_waveform_is_refused():
     with pytest.raises(measure.MeasurementError):
         pulses.count(np.array([0.0, 1.0]), np.array([0.0, np.nan]), [1])
+
+
+def test_anchors_fix_the_phase_when_first_lobes_differ():
+    # each window starts at its trigger plus a delay that differs by most of a period, as a
+    # stretched first lobe makes it; aligned on the triggers the polarity still reads right
+    time = np.arange(0, 40e-9, STEP)
+    triggers = [4e-9 + 8e-9 * k for k in range(4)]
+    signs = [1, -1, 1, -1]
+    value = np.zeros_like(time)
+    for trigger, sign in zip(triggers, signs):
+        inside = (time >= trigger) & (time < trigger + 2.003e-9)
+        tone = np.sin(2 * np.pi * F0 * (time - triggers[0]))
+        value += sign * 0.3 * tone * inside * np.where(time < trigger + (0.2e-9 if sign > 0 else 0.05e-9), 0.2, 1)
+    assert pulses.count(time, value, [1, 0, 1, 0], anchors=triggers)[0] == 4
+
+
+def test_a_window_before_every_anchor_is_refused():
+    time, value = train([1, -1])
+    with pytest.raises(measure.MeasurementError):
+        pulses.count(time, value, [1, 0], anchors=[30e-9])
