@@ -2,8 +2,6 @@ import argparse
 import resource
 import sys
 
-import numpy as np
-
 from frotx import dco, measure, sim
 
 IDLE_CODES = [(7, 63), (4, 32)]     # drv all ones, and a mid code

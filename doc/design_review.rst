@@ -78,3 +78,41 @@ the plan or in the circuit, or is still open and listed in ``signoff/pending``.
      - A CPU budget for each bench, the cap code bisected near the band, windows 4 ns apart,
        faults on short rows, full sweeps as make targets.
      - CI wall time recorded in the README.
+
+A later reading of the plan and the specification gave three more cases. They were checked with
+the shortest run that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - The sequencer's clock keeps running in sleep. About 17 flops at nearly 2 fF of clock pin
+       each, plus the clock buffers, draw several microamps at ff_hot against the 5 uA idle
+       limit, and the burst bench cannot see it because d_cosim has no supply.
+     - high
+     - The interface now requires the user to stop clk while busy is low and to restart it
+       before start_tx. The sequencer's own current in that state must come from the flow's
+       power report and be added to idle_ua.
+     - Not built yet: listed as ``sequencer_idle`` in ``signoff/pending``.
+   * - S2
+     - Cancellation relies on the balance of nfets and pfets, and no skewed process corner is
+       run, so an sf or fs die could lose the 15 dB while every row passes.
+     - high
+     - Held. The pulse bench at sf and at fs, 1.80 V and 27 C, gave 19.7 and 19.6 dB of worst
+       band rejection (scratch configuration, one run each). The duty cycle at the PA input
+       depends on the nfet to pfet ratio, and the ss_cold run shows the same mechanism.
+     - sf and fs at the supply and temperature extremes are not run yet: listed as
+       ``crossings`` in ``signoff/pending``.
+   * - S3
+     - No row checks that the trimmed window is 2 ns, so a corner where the bias cannot reach
+       2.00 ns could still pass every row.
+     - medium
+     - Project rows window_short and window_long hold the shortest and longest of the eight
+       trimmed pa_en windows to 2.00 ns within 40 ps at every corner.
+     - ``pulse`` bench, window_min_ns and window_max_ns.

@@ -14,9 +14,9 @@ TARGET_HZ = 3494.4e6
 BAND_HZ = (3.40e9, 3.60e9)
 
 POWER_UP = 50e-12
-EN_RISE = 0.3e-9
+EN_RISE = 0.15e-9
 SKIP = 2                    # rising edges of out left out while the ring settles
-CYCLES = 3                  # whole periods measured after them
+CYCLES = 2                  # whole periods measured after them
 FIRST_RISE = 0.8e-9         # out's first rise comes 0.45-0.75 ns after en at every corner
 STEP = 4e-12                # largest time step
 BATCH = 2                   # DCO instances in one ngspice run

@@ -155,57 +155,50 @@ cw3 n3 vss 3f $ wire load estimate of a stage node
 * CAPACITOR BANK
 * An nfet whose gate is the stage node and whose source and drain sit on a plate line. With the cap bit
 * high the line is held at vss and the channel adds its gate capacitance. With the bit low the line is at
-* vdd and only the overlap is left. Bits 0 and 1 sit on n2 alone, so that one LSB moves the period by
-* about a third of what it would on all three nodes. Bits 2 to 5 are built from one four-unit device,
-* whose L was tuned in simulation to weigh 4.0 LSB, and bit 5 holds exactly the devices of bits 2 to 4
-* node by node plus one on n2, so the mid-code step does not depend on node weights.
-* Each line has its own inverter, scaled with its devices, so every device sees the same line bounce.
-* The nfets are four times the minimum for each four-unit device, which keeps that bounce small; with
-* plain minimum inverters bit 5 weighed 2 % more than bits 2 to 4 together.
+* vdd and only the overlap is left. The whole bank sits on n2, so that one LSB moves the period by about
+* a third of what it would on all three nodes, and every code step trades devices on the same node.
+* With bits 3 to 5 spread over n1 and n3, whose devices weighed about 12 % less than those on n2, the
+* steps at codes 7, 15, 23 and 55 fell to zero or below.
+* Bits 0 and 1 are unit devices. Bits 2 to 5 are four-unit devices, whose L was tuned in simulation to
+* weigh 4.0 LSB. Each line has its own inverter, scaled with its devices, so every device sees the same
+* line bounce. The nfets are four times the minimum for each four-unit device, which keeps that bounce
+* small. With minimum inverters bit 5 weighed 2 % more than bits 2 to 4 together.
 xmp02p pl02 cap0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the line's devices
 xmp02n pl02 cap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the line's devices
-xmc020 pl02 n2 pl02 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+xmc020 pl02 n2 pl02 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
 xmp12p pl12 cap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the line's devices
 xmp12n pl12 cap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
-xmc120 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
-xmc121 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+xmc120 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+xmc121 pl12 n2 pl12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
 xmp22p pl22 cap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
 xmp22n pl22 cap2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmc220 pl22 n2 pl22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp31p pl31 cap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
-xmp31n pl31 cap3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmc310 pl31 n1 pl31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp33p pl33 cap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with the line's devices
-xmp33n pl33 cap3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmc330 pl33 n3 pl33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp41p pl41 cap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmp41n pl41 cap4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
-xmc410 pl41 n1 pl41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc411 pl41 n1 pl41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp43p pl43 cap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmp43n pl43 cap4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
-xmc430 pl43 n3 pl43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc431 pl43 n3 pl43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp51p pl51 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ scaled with the line's devices
-xmp51n pl51 cap5 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ scaled with the line's devices
-xmc510 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc511 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc512 pl51 n1 pl51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp52p pl52 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
-xmp52n pl52 cap5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
-xmc520 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc521 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmp53p pl53 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ scaled with the line's devices
-xmp53n pl53 cap5 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ scaled with the line's devices
-xmc530 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc531 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
-xmc532 pl53 n3 pl53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc220 pl22 n2 pl22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmp32p pl32 cap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the line's devices
+xmp32n pl32 cap3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
+xmc320 pl32 n2 pl32 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc321 pl32 n2 pl32 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmp42p pl42 cap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the line's devices
+xmp42n pl42 cap4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ scaled with the line's devices
+xmc420 pl42 n2 pl42 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc421 pl42 n2 pl42 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc422 pl42 n2 pl42 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc423 pl42 n2 pl42 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmp52p pl52 cap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ scaled with the line's devices
+xmp52n pl52 cap5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ scaled with the line's devices
+xmc520 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc521 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc522 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc523 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc524 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc525 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc526 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
+xmc527 pl52 n2 pl52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-unit capacitor
 
 * OUTPUT BUFFER
-* n3 has a duty cycle of 44-46 %. The pfet-heavy second inverter brings out to 48-50 % at full swing
+* n3 has a duty cycle of 46-49 %. The pfet-heavy second inverter brings out to 49-53 % at full swing
 * into the splitter's input.
 xmb1p ob n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ sized with the second inverter for the duty cycle
 xmb1n ob n3 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sized with the second inverter for the duty cycle
-xmb2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 22 fF of splitter input and wire
-xmb2n out ob vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ about 22 fF of splitter input and wire
+xmb2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ about 22 fF of splitter input and wire, pfet-heavy for the duty cycle
+xmb2n out ob vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ about 22 fF of splitter input and wire, pfet-heavy for the duty cycle
 .ends

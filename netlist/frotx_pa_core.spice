@@ -2,7 +2,7 @@
 
 * tri-state inverter of WEIGHT unit weights, one device per position, widths scaled
 .subckt frotx_pa_unit vdd vss in en enb y weight=1
-xmpe p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w={3*weight} l=0.15 ad={0.87*weight} as={0.87*weight} pd={6*weight+0.58} ps={6*weight+0.58} $ enable device at the rail keeps y's load small
+xmpe p1 enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w={3.6*weight} l=0.15 ad={1.044*weight} as={1.044*weight} pd={7.2*weight+0.58} ps={7.2*weight+0.58} $ hvt against leakage in sleep, 1.2 times wider for its lower drive; at the rail to keep y light
 xmpi y in p1 vdd sky130_fd_pr__pfet_01v8 w={3*weight} l=0.15 ad={0.87*weight} as={0.87*weight} pd={6*weight+0.58} ps={6*weight+0.58} $ three times the nfet for a 50% duty at na and nb
 xmni y in n1 vss sky130_fd_pr__nfet_01v8 w={weight} l=0.15 ad={0.29*weight} as={0.29*weight} pd={2*weight+0.58} ps={2*weight+0.58} $ about 6 kohm a stack at ss for one weight, 200 ohm for 30
 xmne n1 en vss vss sky130_fd_pr__nfet_01v8 w={weight} l=0.15 ad={0.29*weight} as={0.29*weight} pd={2*weight+0.58} ps={2*weight+0.58} $ as the input device
