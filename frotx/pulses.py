@@ -70,11 +70,15 @@ def judge(time, value, start, stop):
     """Figures of one window: crossings, peak to peak, main frequency, and whether it is an RF pulse."""
     cut, wave = record(time, value, start, stop)
     crossings = swing_crossings(cut, wave)
-    frequency = psd.main_frequency(cut, wave)
     swing = float(wave.max() - wave.min())
+    try:
+        frequency = psd.main_frequency(cut, wave)
+    except psd.RecordError:
+        # No spectrum for a window that has not come to rest, so it cannot show that it is a pulse.
+        frequency = float("nan")
     good = (crossings >= MIN_CROSSINGS and swing >= 2 * HALF_SWING and
             psd.IN_BAND[0] <= frequency <= psd.IN_BAND[1])
-    return {"crossings": crossings, "vpp": swing, "frequency": frequency, "good": good}
+    return {"crossings": crossings, "vpp": swing, "frequency": frequency, "good": bool(good)}
 
 
 def count(time, value, expected_bits, anchors=None, step=5e-12):

@@ -88,3 +88,11 @@ def test_a_window_before_every_anchor_is_refused():
     time, value = train([1, -1])
     with pytest.raises(measure.MeasurementError):
         pulses.count(time, value, [1, 0], anchors=[30e-9])
+
+
+def test_window_that_does_not_come_to_rest_is_not_a_pulse():
+    time, value = train([1, -1, 1, -1])
+    value = value + 0.2 * (time > 27e-9)
+    found, windows = pulses.count(time, value, [1, 0, 1, 0])
+    assert found == 3
+    assert not windows[-1]["good"] and np.isnan(windows[-1]["frequency"])
