@@ -38,7 +38,40 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 | frotx_seq | `rtl/frotx_seq.sv` | burst sequencer, co-simulated through d_cosim and kit buffers |
 | frotx_antenna | `netlist/frotx_antenna.spice` | bench antenna: 50 ohm with 0.5 pF of pad |
 
-RESULTS_TABLE
+## Results
+
+All figures below come from the schematic with estimated wire loads (no block is drawn yet and
+no figure comes from a model), in the `signoff run signoff/frotx.toml` of `.ci/run` on a clean clone of
+commit 2edf331. Each corner's DCO and bias codes were trimmed by the bench at
+that corner. Rows that miss are in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| bias settling after bias_en (ns) | <= 8.01 | 2.30 | 4.16 | 3.73 | 2.75 | 2.89 |
+| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.03 | 1.33 | 1.33 | 0.80 | 0.86 |
+| lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.86 | 2.71 |
+| highest DCO frequency (GHz) | >= 3.60 | 5.24 | 3.92 | 3.90 | 6.83 | 6.49 |
+| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.2 | 10.4 | 10.9 | 12.8 | 12.1 |
+| swing into the antenna, all units on (mV) | >= 400 | 933 | 525 | 519 | 1115 | 1008 |
+| band rejection, worst of 8 windows (dB) | >= 15 | 20.9 | not measured | not measured | 19.7 | 21.7 |
+| pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
+| energy per pulse, burst with wake (pJ) | <= 100 | 60.5 | | | | |
+| idle current after a burst (uA) | <= 5 | 0.11 | 0.08 | 0.14 | 0.08 | 4.41 |
+| idle current, every drive unit selected (uA) | <= 5 | 0.02 | 0.00 | 0.03 | 0.00 | 4.50 |
+| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.979-1.994 | 1.977-2.002 | 1.973-2.003 | 1.972-1.978 | 2.008-2.014 |
+| extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
+
+"Not measured" means that the antenna did not come to rest within 1.7 ns after a window, so the
+band-PSD measurement refuses the record. The mismatch row (16 fixed seeds at tt) is not met:
+12 samples gave a loss between -2.3 and 5.8 dB against the matched 20.9 dB, three of them above
+4 dB, and 4 samples had a window that did not come to rest. The stretch rows (25 dB, 55 pJ) are
+not met. The budget rows (capacitor, splitter and release mismatch), the model and the sequencer's
+own benches and flow are not built yet.
+
+![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
+
+The plot is written by `scripts/plot_burst.py` from the tt run of the burst bench (`make tt`
+writes the same plot to `build/plots/burst_tt.png`).
 
 ## Use
 
@@ -98,4 +131,7 @@ benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and notes on design failures |
 
-CI_TIME
+## CI
+
+`.ci/run` took 826 s of wall time on an 8-core machine for commit 2edf331, the run that made the
+results above (pytest, then the whole sign-off run with its two planted faults). It ended SIGNOFF OPEN.
