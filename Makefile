@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer netlists tt test pytest signoff sweeps clean
+.PHONY: all sequencer netlists tt test pytest signoff sweeps pwgen-check clean
 
 all: sequencer
 
@@ -31,8 +31,12 @@ signoff: sequencer
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LONG RUNS, outside CI
-sweeps: sequencer
-	signoff sim signoff/frotx.toml dco_sweep
+CORNER ?= tt
+sweeps:
+	signoff sim benches/extra.toml dco_sweep --corner $(CORNER)
+
+pwgen-check:
+	signoff sim benches/extra.toml pwgen_check --corner $(CORNER)
 
 clean:
 	rm -rf build

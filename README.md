@@ -82,6 +82,10 @@ make tt      # main job: one four-pulse burst at tt, its figures and build/plots
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
+Longer runs stay outside CI: `make sweeps` simulates all 512 DCO codes and `make pwgen-check`
+characterises the bias and pulse-width generator (t_on, T, t_off, skews, idle current, wake
+windows), each at `CORNER=tt` or another corner.
+
 The project needs, on PATH: ngspice 45 with its d_cosim code model and the Icarus interface
 (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` (sky130A with
 sky130_fd_pr and sky130_fd_sc_hd), and the sign-off tool `signoff`. Python packages are in

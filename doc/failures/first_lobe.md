@@ -15,3 +15,9 @@ to a period, which leaves the charge of a partial period in the low band.
 pa_en must rise only once the splitter output follows the DCO, so t_on is set longer than the
 splitter's gate-to-output delay. With t_on of 150 ps and a window of exactly seven periods the
 same bench gave 16.8 to 23.7 dB over four phases.
+
+In the whole transmitter at tt, with t_on from six delay inverters in the pulse-width generator,
+the pulse bench's worst window gives 20.9 dB (CI sign-off run).
+The pwgen_check bench gives t_on of 219 to 225 ps at tt. This is above the 30-100 ps of the first
+budget for t_on, deliberately: no locked row bounds t_on, and a shorter one brings the stretched
+first lobe back.
