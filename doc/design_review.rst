@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
-cases through it at the worst corner and reported only faults that they could show. A second set
-of cases came from a later reading of the plan and the specification. Each fault below was fixed in
-the plan or in the circuit, or is still open and listed in ``signoff/pending``.
+Findings R1 to R10 come from the review of the plan that preceded the design work, and the plan was
+fixed for each. Cases S1 to S3 came from a later reading of the plan and the specification. Each
+row gives the fix, or says that the case is still open and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
