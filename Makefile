@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer netlists tt test pytest signoff sweeps pwgen-check clean
+.PHONY: all sequencer layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
 
 all: sequencer
 
@@ -12,13 +13,17 @@ build/rtl/frotx_seq.vvp: rtl/frotx_seq_cosim.sv rtl/frotx_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# GENERATED NETLISTS
-netlists:
-	cd netlist/gen && $(PYTHON) bias.py > ../frotx_bias.spice && $(PYTHON) pwgen.py > ../frotx_pwgen.spice
+# PA CORE LAYOUT
+layout: build/layout/frotx_pa_core.gds
+
+build/layout/frotx_pa_core.gds: layout/frotx_pa_core.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1
+	test -s $@
 
 # MAIN JOB: one burst at tt, its figures and its spectrum
 tt: sequencer
-	signoff sim signoff/frotx.toml burst --corner tt
+	signoff sim signoff/frotx.toml burst --corner tt --out build/signoff/frotx.sim.burst
 	PYTHONPATH=. $(PYTHON) scripts/plot_burst.py build/signoff/frotx.sim.burst/spec/burst/tt build/plots/burst_tt.png
 
 # TESTS: measurement code, then sign-off of every configuration
@@ -27,13 +32,25 @@ test: pytest signoff
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LONG RUNS, outside CI
 CORNER ?= tt
+JOBS ?= 4
 sweeps:
 	signoff sim benches/extra.toml dco_sweep --corner $(CORNER)
+
+crossings: sequencer
+	signoff sim benches/extra.toml pulse release --corner sf,fs --at vdd=1.71,1.89 --at temp=-40,85 \
+		--samples 0 --out build/signoff/crossings -j $(JOBS)
+	$(PYTHON) scripts/crossings_table.py build/signoff/crossings > doc/crossings.md
+
+idle-table: sequencer
+	signoff sim benches/extra.toml idle --corner ff_hot,tt --out build/signoff/idle -j 2
+
+step-check:
+	signoff sim benches/extra.toml pulse --corner tt --at max_step=4e-12,2e-12 --out build/signoff/step_check -j 2
 
 pwgen-check:
 	signoff sim benches/extra.toml pwgen_check --corner $(CORNER)

@@ -39,7 +39,8 @@ row gives the fix, or says that the case is still open and listed in ``signoff/p
      - high
      - Bypass devices turn the line into a plain inverter chain while en is low.
      - ``wake`` bench: one window, sleep with pulse_tgl high, wake again, extra_windows at every
-       corner (project row no_extra_window). Line nodes started opposite to trig are not yet run.
+       corner (project row no_extra_window), and the same with the line's nodes started opposite
+       to trig at ss_cold and ff_hot (project row wake_line_start).
    * - R5
      - bpsk changed at the trigger edge, inside the window it steers, and an all-ones seed hid it.
      - high
@@ -58,7 +59,8 @@ row gives the fix, or says that the case is still open and listed in ``signoff/p
      - high
      - Each node is timed to halfway between its value at pa_en's fall and its own rail, worst
        of four trigger phases; our own target is 6 ps.
-     - The ``release`` bench is not built yet (pending).
+     - ``release`` bench (row budget_release, 8 seeds at each of the five corners) and
+       ``tests/test_release.py``.
    * - R8
      - The plan's 500 mVpp swing was the fundamental; the waveform gave 391 mVpp at ss.
      - high
@@ -69,7 +71,7 @@ row gives the fix, or says that the case is still open and listed in ``signoff/p
        against PA-B drive mismatch does move the rejection.
      - medium
      - The splitter row stays; PA path mismatch lives in the reserve of the mismatch budget.
-     - ``mismatch`` bench (row mismatch_loss); the ``splitter`` bench is not built yet (pending).
+     - ``mismatch`` bench (row mismatch_loss); ``splitter`` bench (row budget_splitter).
    * - R10
      - A full DCO sweep, 32 pulse runs for mismatch and faults on long rows came to about
        400 CPU-minutes.
@@ -115,3 +117,77 @@ the shortest run that shows each.
      - Project rows window_short and window_long hold the shortest and longest of the eight
        trimmed pa_en windows to 2.00 ns within 40 ps at every corner.
      - ``pulse`` bench, window_min_ns and window_max_ns.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a design review, with its netlists, its whole sign-off run and the
+pulse deck at ss_cold run again with the splitter and PA nodes saved. Findings R11 and R12 came
+from the waveforms, R13 to R18 from the netlists and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R11
+     - The error budget had no line for the PA duty cycle D. na and nb settle at D*VDD, so each
+       window leaves a net common-mode step of (2D-1)*VDD through each 2 pF, and 10 % of duty
+       error leaves less than 15 dB.
+     - high
+     - The duty cycle is held to 50 +/- 3 % at every corner and sits in the reserve of the
+       mismatch budget.
+     - ``splitter`` bench with the PA core as its load, project row pa_duty at the five corners.
+   * - R12
+     - At ss_cold the splitter's gating NAND drove a fan-out of about 10, the high time shrank
+       stage by stage, and rf_drv peaked at 0.4-1.4 V, so only common-mode steps reached the
+       antenna.
+     - high
+     - Every stage from the DCO to the PA input sized for a fan-out of 3 to 4 at ss_cold.
+     - Row pa_duty; band_rejection and burst_job at ss_cold and ss_hot;
+       ``doc/failures/ss_corners.md``.
+   * - R13
+     - The mismatch bench trimmed the DCO and bias in decks of their own, each a different die,
+       so the sample windows landed at 1.76-2.26 ns.
+     - high
+     - The trim search runs in the same ngspice run as the pulses (``benches/trim.ctl``), and
+       the matched die of a sample is trimmed and fired in that run too, with the kit's
+       mismatch switch at 0.
+     - Project rows sample_window_short and sample_window_long over 16 seeds; mismatch_loss.
+   * - R14
+     - The pulse bench fired windows 3.8-4 ns apart and switched bpsk 18 ps before a window's
+       pa_en fell, and two records had 1.0-1.3 ns to come to rest.
+     - high
+     - Windows 8.013 ns apart, bpsk changed halfway between a restore and the next release.
+     - Project row bpsk_still; ``benches/pulse_post.py`` refuses a record with less than 1.7 ns
+       after pa_en's fall.
+   * - R15
+     - The pwgen timed rising and falling trig edges on different devices, and mismatch split
+       the two windows of one die by up to 175 ps.
+     - high
+     - An edge detector turns either trig edge into one start pulse, so every window is timed by
+       the same ramp devices in the same direction.
+     - Rows window_short and window_long at every corner, sample_window_short and
+       sample_window_long over 16 seeds.
+   * - R16
+     - At 20 ps the transient steps moved the DCO from 3492 to 3449 MHz and the worst rejection
+       by 1.1 dB.
+     - high
+     - Largest step 4 ps inside the windows and in the DCO trim.
+     - ``make step-check``: the tt pulse bench at 4 ps and at 2 ps, recorded in the README.
+   * - R17
+     - The swing row took the whole record's peak to peak, edge steps included, so a dead DCO
+       could pass it.
+     - high
+     - The swing is the peak to peak inside pa_en less its first and last RF period, smallest
+       window reported.
+     - Row swing at every corner; ``tests/test_pulse_bench.py`` (a tone on edge steps).
+   * - R18
+     - The bias trimmed to code 1 at ff_hot, so a fast die could not reach 2.00 ns.
+     - medium
+     - The bias's base and step currents moved so that the trimmed code lies between 8 and 55.
+     - Project row trim_code_range at every corner; trim codes in the README.

@@ -1,8 +1,9 @@
 """PRBS7 (x^7 + x^6 + 1) as the sequencer steps it, one bit a pulse."""
 
 import re
+from pathlib import Path
 
-from frotx.sim import ROOT
+ROOT = Path(__file__).resolve().parents[1]
 
 RTL = ROOT / "rtl/frotx_seq.sv"
 

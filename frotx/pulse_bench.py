@@ -1,74 +1,88 @@
-"""The pulse bench: trim at this corner, then eight windows of the whole transmitter."""
+"""Figures of the pulse bench, from the record that its deck wrote: windows, swing, band rejection."""
 
 import numpy as np
 
-from frotx import dco, measure, psd, pulses, pwgen, sim, tx
+from frotx import measure, psd, pulses
 
-BIAS_ON = 0.5e-9
-DCO_ON = 4.5e-9
-FIRST_TRIGGER = 8.5e-9
-SPACING = 4e-9
 WINDOWS = 8
-RECORD = (0.5e-9, 1.7e-9)   # record of a window: before pa_en rises, after it falls
+BEFORE = 0.5e-9     # record start ahead of pa_en's rise, so the release is inside
+REST = 1.7e-9       # time after pa_en's fall that every record must be given to come to rest
 
 
-def triggers(frequency):
-    """Eight trigger times, at four phases over a DCO period for each polarity."""
-    period = 1 / frequency
-    return [FIRST_TRIGGER + SPACING * index + (index % 4) * period / 4 for index in range(WINDOWS)]
+def read(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by their names."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if names[:1] != ["time"] or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise measure.MeasurementError(f"{path}: a header of time and {len(names) - 1} vectors over "
+                                       f"{table.shape[1]} columns and {table.shape[0]} rows")
+    found = {}
+    for column in ("time", *columns):
+        if column not in names:
+            raise measure.MeasurementError(f"{path} holds no vector {column}")
+        found[column] = table[:, names.index(column)]
+    return found
 
 
-def run(name="pulse", units=0xFF):
-    drv, cap, frequency = dco.nearest_code()
-    code, _ = pwgen.trim_bias()
-    times = triggers(frequency)
-    stop = times[-1] + SPACING + 1.5e-9
-    body = (tx.supplies() + tx.instance(drv, cap, code, units)
-            + tx.driven("bias_en", [BIAS_ON]) + tx.driven("dco_en", [DCO_ON])
-            + tx.driven("pulse_tgl", times) + tx.driven("bpsk", [times[3] + 3.0e-9])
-            + f".tran 100p {stop:.6g} 0 20p\n")
-    wave = sim.run(name, body, ["v(pad)", "v(xtx.pa_en)"], tx.INCLUDES)
-    time, pad, enable = wave["time"], wave["v(pad)"], wave["v(xtx.pa_en)"]
+def rf_swing(time, value, start, stop, period):
+    """Peak to peak inside [START, STOP] less one RF PERIOD at each end.
 
-    # Each record runs from before the release (pc rises t_on ahead of pa_en) to 1.7 ns after pa_en
-    # closes, or to the next release: the restore's residual decays with the antenna's 50 ohm and 4.5 pF.
-    opened = measure.windows(time, enable, sim.corner_vdd() / 2)
+    A whole-window peak to peak would count the common-mode step at each edge as swing.
+    """
+    if not stop - start > 2 * period > 0:
+        raise measure.MeasurementError(f"window of {stop - start:.4g} s holds no RF period of {period:.4g} s "
+                                       "between its first and last")
+    _, inside = pulses.record(time, value, start + period, stop - period)
+    return float(inside.max() - inside.min())
+
+
+def bpsk_changes_while_released(time, bpsk, pc, level):
+    """Number of bpsk crossings that fall while pc is high (a window's polarity changing inside it)."""
+    changes = measure.crossings(time, bpsk, level)
+    released = measure.windows(time, pc, level)
+    return sum(1 for change in changes if any(start <= change <= end for start, end in released))
+
+
+def figures(wave, vdd):
+    """Figures of the eight windows of WAVE (time, v(pad), v(xtx.pa_en), v(xtx.pc), v(bpsk))."""
+    time, pad = wave["time"], wave["v(pad)"]
+    half = vdd / 2
+    opened = measure.windows(time, wave["v(xtx.pa_en)"], half)
     if len(opened) != WINDOWS:
         raise measure.MeasurementError(f"pa_en opened {len(opened)} windows, {WINDOWS} fired")
-    rejections, swings, mains, unrested = [], [], [], 0
-    following = [start for start, _ in opened[1:]] + [time[-1] + RECORD[0]]
-    for (start, end), after in zip(opened, following):
-        cut, value = pulses.record(time, pad, start - RECORD[0], min(end + RECORD[1], after - RECORD[0]))
-        swings.append(value.max() - value.min())
+    following = [start for start, _ in opened[1:]] + [time[-1] + BEFORE]
+    rejections, swings, mains, unrested = [], [], [], []
+    for index, ((start, end), after) in enumerate(zip(opened, following)):
+        stop = min(end + REST, after - BEFORE)
+        if stop < end + REST or stop > time[-1]:
+            raise measure.MeasurementError(f"window {index} has {(min(stop, time[-1]) - end) * 1e9:.2f} ns "
+                                           f"to come to rest, {REST * 1e9:.1f} ns needed")
+        cut, value = pulses.record(time, pad, start - BEFORE, stop)
         try:
             rejections.append(psd.band_rejection(cut, value))
             mains.append(psd.main_frequency(cut, value))
         except psd.RecordError as error:
-            # A window whose output has not come to rest has no rejection figure: the row goes unmeasured.
-            print(f"window at {start * 1e9:.3f} ns: {error}")
+            unrested.append(f"window {index} at {start * 1e9:.3f} ns: {error}")
             rejections.append(None)
-            unrested += 1
+    frequency = float(np.mean(mains)) if mains else psd.IN_BAND[0]
+    for start, end in opened:
+        swings.append(rf_swing(time, pad, start, end, 1 / frequency))
     widths = [end - start for start, end in opened]
-    worst_width = max(widths, key=lambda width: abs(width - 2e-9))
-    figures = {
+    result = {
         "vpp_mv": min(swings) * 1e3,
-        "window_ns": worst_width * 1e9,
+        "window_ns": max(widths, key=lambda width: abs(width - 2e-9)) * 1e9,
         "window_min_ns": min(widths) * 1e9,
         "window_max_ns": max(widths) * 1e9,
-        "unrested_windows": unrested,
-        "trim_drv": drv,
-        "trim_cap": cap,
-        "trim_bias": code,
-        "trim_mhz": frequency / 1e6,
+        "unrested_windows": len(unrested),
+        "bpsk_inside_windows": bpsk_changes_while_released(time, wave["v(bpsk)"], wave["v(xtx.pc)"], half),
     }
     if mains:
-        figures["f_ghz"] = float(np.mean(mains)) / 1e9
+        result["f_ghz"] = frequency / 1e9
     if not unrested:
-        figures["band_rej_db"] = psd.worst(rejections)
-    figures.update({f"rej_window{index}_db": value for index, value in enumerate(rejections) if value is not None})
-    return figures
-
-
-def report(figures, prefix=""):
-    for key, value in figures.items():
-        print(f"{prefix}{key} = {value:.6g}")
+        result["band_rej_db"] = psd.worst(rejections)
+    result.update({f"rej_window{index}_db": value for index, value in enumerate(rejections) if value is not None})
+    return result, unrested

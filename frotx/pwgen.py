@@ -1,21 +1,10 @@
-"""Pulse-width generator benches: windows measured from waveforms, and the bias trim search."""
+"""Pulse-width generator measurements: windows, release skew and bias settling, from waveforms."""
 
-import os
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from frotx import measure, sim
-
-ROOT = Path(__file__).resolve().parents[1]
-PA_CORE = ROOT / "netlist" / "frotx_pa_core.spice"
-
-# PWL edges of the bench sources, ahead of the kit buffers
-EDGE = 50e-12
-STEP = 20e-12
-
-SIGNALS = ["v(trig)", "v(pa_en)", "v(pa_enb)", "v(pc)", "v(pd)", "v(vbn)", "v(vbp)"]
+from frotx import measure
 
 
 @dataclass
@@ -116,83 +105,6 @@ def windows(time, trig, pa_en, pc, pd, pa_enb=None, vdd=None):
     return found
 
 
-# BENCHES
-
-def stand_in_loads():
-    """MOS gate loads equal to the PA core's inputs (pa_en 67 fF, pa_enb 76 fF, pc 67 fF, pd 36 fF at tt).
-
-    The trim search uses these rather than the core itself, which takes about four times as long to run.
-    """
-    return "\n".join([
-        "xlen 0 pa_en 0 0 sky130_fd_pr__nfet_01v8 w=53 l=0.15 ad=15.37 as=15.37 pd=106.6 ps=106.6",
-        "xlenb vdd pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6",
-        "xlpc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6",
-        "xlpd 0 pd 0 0 sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58",
-    ])
-
-
-def _pa_core_listed():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    return bool(netlist) and ".subckt frotx_pa_core" in Path(netlist).read_text().lower()
-
-
-def pa_loads(supply="vdd"):
-    """The PA core itself when it exists, else its stand-in gate loads.
-
-    The core's input is held low and every unit is on, into the antenna model. A SUPPLY other than
-    vdd gets its own source, so that the core's current can be read apart.
-    """
-    if not (_pa_core_listed() or PA_CORE.exists()):
-        return stand_in_loads()
-    units = " ".join(["vdd"] * 8)
-    return "\n".join([
-        "vpain pa_in 0 0",
-        f"vsuppa {supply} 0 {{vdd}}" if supply != "vdd" else "",
-        f"xpa {supply} vss pa_in pa_en pa_enb pc pd {units} pa_out frotx_pa_core",
-        "rant pa_out 0 50",
-        "cant pa_out 0 0.5p",
-    ])
-
-
-def body(code, trig_edges, en_edges, stop, trig_start=0, en_start=0, loads=None, extra="", split_supply=False):
-    """Bias and pwgen with their loads, trig and en from PWL through kit buffers.
-
-    With split_supply the bias has its own source (vsupb), so that its current can be read apart.
-    """
-    loads = stand_in_loads() if loads is None else loads
-
-    def pwl(name, start, edges):
-        level, points = start, [f"0 {{{start}*vdd}}"]
-        for t in edges:
-            points += [f"{t:.6g} {{{level}*vdd}}", f"{t + EDGE:.6g} {{{1 - level}*vdd}}"]
-            level = 1 - level
-        return f"v{name} {name}_src 0 pwl({' '.join(points)})"
-
-    return "\n".join([
-        "vsup vdd 0 {vdd}",
-        "vsupb vddb 0 {vdd}" if split_supply else "",
-        "vgnd vss 0 0",
-        pwl("trig", trig_start, trig_edges),
-        pwl("en", en_start, en_edges),
-        "xbuftrig trig_src 0 0 vdd vdd trig sky130_fd_sc_hd__buf_2",
-        "xbufen en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-        f"xbias {'vddb' if split_supply else 'vdd'} 0 en {sim.bits(code, 6, 'code')} vbn vbp frotx_bias",
-        "xpw vdd 0 en vbn vbp trig pa_en pa_enb pc pd frotx_pwgen",
-        "* wire-load estimates: 30 um bias to pwgen, 60 um pwgen to pa_core",
-        "cwvbn vbn 0 6f",
-        "cwvbp vbp 0 6f",
-        "cwen pa_en 0 12f",
-        "cwenb pa_enb 0 12f",
-        "cwpc pc 0 12f",
-        "cwpd pd 0 12f",
-        loads,
-        extra,
-        # a stop time that is a whole number of steps ended some runs in "timestep too small" at the
-        # last point, so the stop is moved off the step grid
-        f".tran {STEP:.3g} {stop + STEP / 3:.6g} 0 {STEP:.3g}",
-    ])
-
-
 def settle_time(time, value, start, final_at, share=0.01):
     """Time from START until VALUE stays within SHARE of its swing from its level at START to its level at FINAL_AT."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -211,55 +123,64 @@ def settle_time(time, value, start, final_at, share=0.01):
     return float(time[last + 1] - start)
 
 
-def includes():
-    if PA_CORE.exists() and not _pa_core_listed():
-        return [sim.STDCELLS, PA_CORE]
-    return [sim.STDCELLS]
+@dataclass
+class Restore:
+    end: float        # pa_en falling at vdd/2
+    na_delay: float   # from end to na halfway between its value at end and vdd
+    nb_delay: float   # from end to nb halfway between its value at end and vss
+
+    @property
+    def skew(self):
+        return self.na_delay - self.nb_delay
 
 
-# the trim runs start from the operating point with en high, so the bias is settled at once
-TRIM_START = 0.3e-9
-TRIM_SPACING = 4.7e-9
+def _halfway(time, value, start, stop, target, origin=None):
+    """Last time in [start, stop] that VALUE crosses halfway from its level at ORIGIN (START if None) to TARGET."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError(f"no samples between {start:.4g} and {stop:.4g}")
+    initial = float(np.interp(start if origin is None else origin, time, value))
+    level = (initial + target) / 2
+    going_up = target > initial
+    edge = "rise" if going_up else "fall"
+    found = measure.crossings(time[inside], value[inside], level, edge)
+    if found.size == 0:
+        raise measure.MeasurementError(f"the node does not cross {level:.3g} V towards {target:.3g} V after {start:.4g}")
+    # ripple from the antenna can cross a level near the rail again, so the node's mean over the
+    # last fifth of the interval must lie past the level
+    last = np.mean(value[inside & (time >= stop - (stop - start) / 5)])
+    if (last < level) if going_up else (last > level):
+        raise measure.MeasurementError(f"the node is not restored by {stop:.4g}")
+    return float(found[-1])
 
 
-def fire(code, name="pwgen_trim", spacing=TRIM_SPACING):
-    """Fire a rising and a falling window at CODE from a settled bias, and return both."""
-    edges = [TRIM_START, TRIM_START + spacing]
-    data = sim.run(name, body(code, edges, [], TRIM_START + 2 * spacing, en_start=1), SIGNALS, includes())
-    found = windows(data["time"], data["v(trig)"], data["v(pa_en)"], data["v(pc)"], data["v(pd)"],
-                    data["v(pa_enb)"], sim.corner_vdd())
-    if sorted(window.edge for window in found) != ["fall", "rise"]:
-        raise measure.MeasurementError(f"code {code}: expected one rising and one falling window, found {len(found)}")
-    return found
+def release_skew(time, pa_en, na, nb, vdd, settle=1e-9, origins=None):
+    """One Restore for each fall of pa_en.
 
-
-def trim_bias(target_ns=2.00, codes=64):
-    """(code, width_ns) of the code whose worse window is nearest TARGET_NS.
-
-    The width falls as the code rises. Bisection on the mean of the two windows finds the pair of
-    codes around the target, and the one whose worse window lies nearer wins.
+    Each PA node is timed from pa_en's fall to halfway between its value there and its own rail
+    (na to vdd, nb to vss), and must stay past that point until SETTLE later. ORIGINS, one time a
+    window, takes the starting values there instead of at pa_en's fall.
     """
-    seen = {}
-
-    def widths(code):
-        if code not in seen:
-            seen[code] = [window.width * 1e9 for window in fire(code, f"pwgen_trim_{code}")]
-        return seen[code]
-
-    def worse(code):
-        return max(widths(code), key=lambda width: abs(width - target_ns))
-
-    # the ends are taken as bracketing the target, and checked only if the search ends on them
-    low, high = 0, codes - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if np.mean(widths(middle)) >= target_ns:
-            low = middle
-        else:
-            high = middle
-    if high == codes - 1 and np.mean(widths(high)) > target_ns:
-        return high, worse(high)
-    if low == 0 and np.mean(widths(low)) < target_ns:
-        return low, worse(low)
-    best = min((low, high), key=lambda code: abs(worse(code) - target_ns))
-    return best, worse(best)
+    time = np.asarray(time, float)
+    for name, value in (("pa_en", pa_en), ("na", na), ("nb", nb)):
+        measure.crossings(time, value, 0.0)  # shape and finiteness
+    pa_en, na, nb = (np.asarray(value, float) for value in (pa_en, na, nb))
+    if not vdd > 0:
+        raise measure.MeasurementError("no supply level")
+    ends = measure.crossings(time, pa_en, vdd / 2, "fall")
+    if ends.size == 0:
+        raise measure.MeasurementError("pa_en never falls")
+    if origins is None:
+        origins = ends
+    if len(origins) != ends.size:
+        raise measure.MeasurementError(f"{len(origins)} origins for {ends.size} falls of pa_en")
+    found = []
+    for end, origin in zip(ends, origins):
+        stop = end + settle
+        if stop > time[-1]:
+            raise measure.MeasurementError(f"the record ends {(stop - time[-1]) * 1e12:.0f} ps before the restore after {end:.4g} is judged")
+        if not end <= origin < stop:
+            raise measure.MeasurementError(f"origin {origin:.4g} is outside the restore after {end:.4g}")
+        found.append(Restore(end, _halfway(time, na, end, stop, vdd, origin) - end,
+                             _halfway(time, nb, end, stop, 0.0, origin) - end))
+    return found

@@ -1,23 +1,24 @@
 * Dual capacitively coupled PA core: PA-A drives na, PA-B drives nb, both from one input
+* Every PA unit and enable gate is built from weight-1 slices, as drawn: a unit of weight w is w slices in parallel.
 
-* tri-state inverter of WEIGHT unit weights, one device per position, widths scaled
-.subckt frotx_pa_unit vdd vss in en enb y weight=1
-xmpe p1 enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w={3.6*weight} l=0.15 ad={1.044*weight} as={1.044*weight} pd={7.2*weight+0.58} ps={7.2*weight+0.58} $ hvt against leakage in sleep, 1.2 times wider for its lower drive; at the rail to keep y light
-xmpi y in p1 vdd sky130_fd_pr__pfet_01v8 w={3*weight} l=0.15 ad={0.87*weight} as={0.87*weight} pd={6*weight+0.58} ps={6*weight+0.58} $ three times the nfet for a 50% duty at na and nb
-xmni y in n1 vss sky130_fd_pr__nfet_01v8 w={weight} l=0.15 ad={0.29*weight} as={0.29*weight} pd={2*weight+0.58} ps={2*weight+0.58} $ about 6 kohm a stack at ss for one weight, 200 ohm for 30
-xmne n1 en vss vss sky130_fd_pr__nfet_01v8 w={weight} l=0.15 ad={0.29*weight} as={0.29*weight} pd={2*weight+0.58} ps={2*weight+0.58} $ as the input device
+* tri-state inverter slice of one unit weight
+.subckt frotx_pa_unit vdd vss in en enb y
+xmpe p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ standard vt, as cold as the input pfet; l 0.18 cuts its off current 20 times, about 0.25 uA for PA-B at ff_hot; at the rail to keep y light
+xmpi y in p1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the nfet for a 50% duty at na and nb
+xmni y in n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 kohm a stack at ss for one weight, 200 ohm for 30
+xmne n1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the input device
 .ends frotx_pa_unit
 
-* enable gate for WEIGHT unit weights of each PA: NAND gives enb from pa_en, NOR gives en from pa_enb
-.subckt frotx_pa_gate vdd vss pa_en pa_enb sel selb en enb weight=1
-xmnb1 enb pa_en nb1 vss sky130_fd_pr__nfet_01v8 w={0.84*weight} l=0.15 ad={0.2436*weight} as={0.2436*weight} pd={1.68*weight+0.58} ps={1.68*weight+0.58} $ series pair, twice the width of an inverter
-xmnb2 nb1 sel vss vss sky130_fd_pr__nfet_01v8 w={0.84*weight} l=0.15 ad={0.2436*weight} as={0.2436*weight} pd={1.68*weight+0.58} ps={1.68*weight+0.58}
-xmpb1 enb pa_en vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*weight} l=0.15 ad={0.2436*weight} as={0.2436*weight} pd={1.68*weight+0.58} ps={1.68*weight+0.58} $ pulls enb high at the window's end
-xmpb2 enb sel vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*weight} l=0.15 ad={0.2436*weight} as={0.2436*weight} pd={1.68*weight+0.58} ps={1.68*weight+0.58}
-xmpn1 pn1 pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*weight} l=0.15 ad={0.4872*weight} as={0.4872*weight} pd={3.36*weight+0.58} ps={3.36*weight+0.58} $ series pfets of the NOR, four times the nfet
-xmpn2 en selb pn1 vdd sky130_fd_pr__pfet_01v8 w={1.68*weight} l=0.15 ad={0.4872*weight} as={0.4872*weight} pd={3.36*weight+0.58} ps={3.36*weight+0.58}
-xmnn1 en pa_enb vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58} $ small: en falls through it, rises through the pfets
-xmnn2 en selb vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
+* enable gate slice of one unit weight, shared by PA-A and PA-B: NAND gives enb from pa_en, NOR gives en from pa_enb
+.subckt frotx_pa_gate vdd vss pa_en pa_enb sel selb en enb
+xmnb1 enb pa_en nb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the width of an inverter
+xmnb2 nb1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpb1 enb pa_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls enb high at the window's end
+xmpb2 enb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpn1 pn1 pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pfets of the NOR, four times the nfet
+xmpn2 en selb pn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmnn1 en pa_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: en falls through it, rises through the pfets
+xmnn2 en selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends frotx_pa_gate
 
 .subckt frotx_pa_select vdd vss unit selb
@@ -37,35 +38,101 @@ xs5 vdd vss unit5 selb5 frotx_pa_select
 xs6 vdd vss unit6 selb6 frotx_pa_select
 xs7 vdd vss unit7 selb7 frotx_pa_select
 
-* ENABLE GATES, one per unit bit
-xg0 vdd vss pa_en pa_enb unit0 selb0 en0 enb0 frotx_pa_gate weight=1
-xg1 vdd vss pa_en pa_enb unit1 selb1 en1 enb1 frotx_pa_gate weight=1
-xg2 vdd vss pa_en pa_enb unit2 selb2 en2 enb2 frotx_pa_gate weight=2
-xg3 vdd vss pa_en pa_enb unit3 selb3 en3 enb3 frotx_pa_gate weight=2
-xg4 vdd vss pa_en pa_enb unit4 selb4 en4 enb4 frotx_pa_gate weight=4
-xg5 vdd vss pa_en pa_enb unit5 selb5 en5 enb5 frotx_pa_gate weight=4
-xg6 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate weight=8
-xg7 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate weight=8
+* ENABLE GATES, weights 1 1 2 2 4 4 8 8 in slices
+xg0_0 vdd vss pa_en pa_enb unit0 selb0 en0 enb0 frotx_pa_gate
+xg1_0 vdd vss pa_en pa_enb unit1 selb1 en1 enb1 frotx_pa_gate
+xg2_0 vdd vss pa_en pa_enb unit2 selb2 en2 enb2 frotx_pa_gate
+xg2_1 vdd vss pa_en pa_enb unit2 selb2 en2 enb2 frotx_pa_gate
+xg3_0 vdd vss pa_en pa_enb unit3 selb3 en3 enb3 frotx_pa_gate
+xg3_1 vdd vss pa_en pa_enb unit3 selb3 en3 enb3 frotx_pa_gate
+xg4_0 vdd vss pa_en pa_enb unit4 selb4 en4 enb4 frotx_pa_gate
+xg4_1 vdd vss pa_en pa_enb unit4 selb4 en4 enb4 frotx_pa_gate
+xg4_2 vdd vss pa_en pa_enb unit4 selb4 en4 enb4 frotx_pa_gate
+xg4_3 vdd vss pa_en pa_enb unit4 selb4 en4 enb4 frotx_pa_gate
+xg5_0 vdd vss pa_en pa_enb unit5 selb5 en5 enb5 frotx_pa_gate
+xg5_1 vdd vss pa_en pa_enb unit5 selb5 en5 enb5 frotx_pa_gate
+xg5_2 vdd vss pa_en pa_enb unit5 selb5 en5 enb5 frotx_pa_gate
+xg5_3 vdd vss pa_en pa_enb unit5 selb5 en5 enb5 frotx_pa_gate
+xg6_0 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_1 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_2 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_3 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_4 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_5 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_6 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg6_7 vdd vss pa_en pa_enb unit6 selb6 en6 enb6 frotx_pa_gate
+xg7_0 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_1 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_2 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_3 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_4 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_5 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_6 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
+xg7_7 vdd vss pa_en pa_enb unit7 selb7 en7 enb7 frotx_pa_gate
 
-* PA-A UNITS, weights 1 1 2 2 4 4 8 8
-xa0 vdd vss in en0 enb0 na frotx_pa_unit weight=1
-xa1 vdd vss in en1 enb1 na frotx_pa_unit weight=1
-xa2 vdd vss in en2 enb2 na frotx_pa_unit weight=2
-xa3 vdd vss in en3 enb3 na frotx_pa_unit weight=2
-xa4 vdd vss in en4 enb4 na frotx_pa_unit weight=4
-xa5 vdd vss in en5 enb5 na frotx_pa_unit weight=4
-xa6 vdd vss in en6 enb6 na frotx_pa_unit weight=8
-xa7 vdd vss in en7 enb7 na frotx_pa_unit weight=8
+* PA-A UNITS, weights 1 1 2 2 4 4 8 8 in slices
+xa0_0 vdd vss in en0 enb0 na frotx_pa_unit
+xa1_0 vdd vss in en1 enb1 na frotx_pa_unit
+xa2_0 vdd vss in en2 enb2 na frotx_pa_unit
+xa2_1 vdd vss in en2 enb2 na frotx_pa_unit
+xa3_0 vdd vss in en3 enb3 na frotx_pa_unit
+xa3_1 vdd vss in en3 enb3 na frotx_pa_unit
+xa4_0 vdd vss in en4 enb4 na frotx_pa_unit
+xa4_1 vdd vss in en4 enb4 na frotx_pa_unit
+xa4_2 vdd vss in en4 enb4 na frotx_pa_unit
+xa4_3 vdd vss in en4 enb4 na frotx_pa_unit
+xa5_0 vdd vss in en5 enb5 na frotx_pa_unit
+xa5_1 vdd vss in en5 enb5 na frotx_pa_unit
+xa5_2 vdd vss in en5 enb5 na frotx_pa_unit
+xa5_3 vdd vss in en5 enb5 na frotx_pa_unit
+xa6_0 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_1 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_2 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_3 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_4 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_5 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_6 vdd vss in en6 enb6 na frotx_pa_unit
+xa6_7 vdd vss in en6 enb6 na frotx_pa_unit
+xa7_0 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_1 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_2 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_3 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_4 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_5 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_6 vdd vss in en7 enb7 na frotx_pa_unit
+xa7_7 vdd vss in en7 enb7 na frotx_pa_unit
 
-* PA-B UNITS, weights 1 1 2 2 4 4 8 8
-xb0 vdd vss in en0 enb0 nb frotx_pa_unit weight=1
-xb1 vdd vss in en1 enb1 nb frotx_pa_unit weight=1
-xb2 vdd vss in en2 enb2 nb frotx_pa_unit weight=2
-xb3 vdd vss in en3 enb3 nb frotx_pa_unit weight=2
-xb4 vdd vss in en4 enb4 nb frotx_pa_unit weight=4
-xb5 vdd vss in en5 enb5 nb frotx_pa_unit weight=4
-xb6 vdd vss in en6 enb6 nb frotx_pa_unit weight=8
-xb7 vdd vss in en7 enb7 nb frotx_pa_unit weight=8
+* PA-B UNITS, weights 1 1 2 2 4 4 8 8 in slices
+xb0_0 vdd vss in en0 enb0 nb frotx_pa_unit
+xb1_0 vdd vss in en1 enb1 nb frotx_pa_unit
+xb2_0 vdd vss in en2 enb2 nb frotx_pa_unit
+xb2_1 vdd vss in en2 enb2 nb frotx_pa_unit
+xb3_0 vdd vss in en3 enb3 nb frotx_pa_unit
+xb3_1 vdd vss in en3 enb3 nb frotx_pa_unit
+xb4_0 vdd vss in en4 enb4 nb frotx_pa_unit
+xb4_1 vdd vss in en4 enb4 nb frotx_pa_unit
+xb4_2 vdd vss in en4 enb4 nb frotx_pa_unit
+xb4_3 vdd vss in en4 enb4 nb frotx_pa_unit
+xb5_0 vdd vss in en5 enb5 nb frotx_pa_unit
+xb5_1 vdd vss in en5 enb5 nb frotx_pa_unit
+xb5_2 vdd vss in en5 enb5 nb frotx_pa_unit
+xb5_3 vdd vss in en5 enb5 nb frotx_pa_unit
+xb6_0 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_1 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_2 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_3 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_4 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_5 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_6 vdd vss in en6 enb6 nb frotx_pa_unit
+xb6_7 vdd vss in en6 enb6 nb frotx_pa_unit
+xb7_0 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_1 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_2 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_3 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_4 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_5 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_6 vdd vss in en7 enb7 nb frotx_pa_unit
+xb7_7 vdd vss in en7 enb7 nb frotx_pa_unit
 
 * PRE-CHARGE OF na, PRE-DISCHARGE OF nb
 * The pfet is 2.7 times the nfet so that both nodes reach their rails at the same time.

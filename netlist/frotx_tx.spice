@@ -11,6 +11,7 @@ xsplitter vdd vss rf bpsk pc rf_drv frotx_splitter
 xpa vdd vss rf_drv pa_en pa_enb pc pd unit7 unit6 unit5 unit4 unit3 unit2 unit1 unit0 rfout frotx_pa_core
 
 * WIRE LOADS, 0.2 fF/um of floorplan length, until the blocks are drawn
+* The drawn PA core holds the splitter's net to both PAs.
 cw_vbn vbn vss 6f
 cw_vbp vbp vss 6f
 cw_pa_en pa_en vss 12f
@@ -18,7 +19,6 @@ cw_pa_enb pa_enb vss 12f
 cw_pc pc vss 12f
 cw_pd pd vss 12f
 cw_rf rf vss 4f
-cw_rf_drv rf_drv vss 16f
 cw_rfout rfout vss 20f
 
 .ends frotx_tx

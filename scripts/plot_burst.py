@@ -7,12 +7,12 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from frotx import psd, sim  # noqa: E402
+from frotx import psd, pulse_bench  # noqa: E402
 
 run, target = Path(sys.argv[1]), Path(sys.argv[2])
-wave = sim.read(run / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(busy)", "v(pulse_tgl)"])
+wave = pulse_bench.read(run / "burst.dat", ["v(pad)", "v(seq_busy)"])
 time, pad = wave["time"], wave["v(pad)"]
-busy = time[wave["v(busy)"] > wave["v(busy)"].max() / 2]
+busy = time[wave["v(seq_busy)"] > wave["v(seq_busy)"].max() / 2]
 keep = (time >= busy[0] - 2e-9) & (time <= busy[-1] + 5e-9)
 frequency, power = psd.spectrum(time[keep], pad[keep])
 shown = frequency <= 6e9

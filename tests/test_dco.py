@@ -1,33 +1,12 @@
-import math
-
 import pytest
 
-from frotx import dco, measure
+from frotx import dco
 
 MHZ = 1e6
 
 
 def ramp(drv, start_hz, step_hz, caps):
     return {(drv, cap): start_hz - cap * step_hz for cap in caps}
-
-
-def model(base_hz, base=9.0, slope=0.0035):
-    return lambda drv, cap: base_hz * (base + drv) / base / (1 + cap * slope)
-
-
-def simulator(frequency, log=None):
-    def simulate(codes, lowest_hz):
-        if log is not None:
-            log.extend(codes)
-        values = [frequency(*code) for code in codes]
-        if any(value < floor for value, floor in zip(values, lowest_hz)):
-            raise measure.MeasurementError("transient too short for a code it was asked for")
-        return values
-    return simulate
-
-
-def full_table(frequency):
-    return {(drv, cap): frequency(drv, cap) for drv in range(dco.DRIVES) for cap in range(dco.CAPS)}
 
 
 # FINE STEP
@@ -94,51 +73,27 @@ def test_empty_or_garbled_table_is_refused(table):
         dco.fine_step(table)
 
 
-# CODE SEARCH
-@pytest.mark.parametrize("base_hz", [2.2e9, 2.6e9, 3.0e9, 3.4e9])
-def test_nearest_code_on_a_monotonic_table(base_hz):
-    frequency = model(base_hz)
-    asked = []
-    drv, cap, value = dco.nearest_code(simulate=simulator(frequency, asked))
-    assert value == frequency(drv, cap)
-    best_at_level = min(abs(frequency(drv, other) - dco.TARGET_HZ) for other in range(dco.CAPS))
-    assert abs(value - dco.TARGET_HZ) == pytest.approx(best_at_level)
-    assert abs(value - dco.TARGET_HZ) < 8 * MHZ
-    assert len(asked) <= 12
+# CODE LINES AND TRIM
+def test_code_lines_are_read_and_dead_codes_left_out():
+    text = "noise\ndco_code 3 10 3.5e9\ndco_code 3 11 3.49e9\ndco_code 0 63 -1\nf = 2\n"
+    assert dco.read_codes(text) == {(3, 10): 3.5e9, (3, 11): 3.49e9}
 
 
-def test_nearest_code_finds_a_target_off_the_slope_guess():
-    frequency = model(2.6e9, base=5.0, slope=0.008)
-    drv, cap, value = dco.nearest_code(simulate=simulator(frequency))
-    best = min(abs(f - dco.TARGET_HZ) for f in full_table(frequency).values())
-    assert abs(value - dco.TARGET_HZ) < best + 30 * MHZ
+@pytest.mark.parametrize("text", [
+    "",
+    "dco_code 3 10\n",
+    "dco_code 3 ten 3.5e9\n",
+    "dco_code 3.5 10 3.5e9\n",
+    "dco_code 9 10 3.5e9\n",
+    "dco_code 3 10 3.5e9\ndco_code 3 10 3.6e9\n",
+])
+def test_missing_or_garbled_code_lines_fail(text):
+    with pytest.raises(ValueError):
+        dco.read_codes(text)
 
 
-def test_nearest_code_beyond_the_range_gives_the_end_code():
-    frequency = model(1.5e9)
-    assert dco.nearest_code(simulate=simulator(frequency))[:2] == (dco.DRIVES - 1, 0)
-
-
-@pytest.mark.parametrize("base_hz", [2.3e9, 2.9e9, 3.3e9])
-def test_band_table_matches_the_full_table(base_hz):
-    frequency = model(base_hz)
-    asked = []
-    table = dco.band_table(simulate=simulator(frequency, asked))
-    full = full_table(frequency)
-    assert dco.fine_step(table) == pytest.approx(dco.fine_step(full))
-    assert min(table.values()) == min(full.values())
-    assert max(table.values()) == max(full.values())
-    assert len(asked) < len(full) / 4
-
-
-def test_a_code_that_speeds_up_inside_the_band_fails_the_row():
-    def frequency(drv, cap):
-        return model(2.9e9)(drv, cap) * (1.05 if cap in (20, 21) else 1.0)
-    assert dco.fine_step(dco.band_table(simulate=simulator(frequency))) > 100 * MHZ
-
-
-def test_search_refuses_a_cap_code_that_speeds_up():
-    table = dco.Table(simulator(model(3.0e9)))
-    table.values.update({(2, 10): 3.45e9, (2, 30): 3.55e9})
-    with pytest.raises(dco.SearchError):
-        table.boundary(2, 3.5e9)
+def test_nearest_code_in_both_orders():
+    table = {(3, 10): 3.4900e9, (3, 11): 3.4980e9, (4, 40): 3.4700e9}
+    assert dco.nearest(table) == (3, 11)
+    table = {(3, 10): 3.4980e9, (3, 11): 3.4900e9, (4, 40): 3.5200e9}
+    assert dco.nearest(table) == (3, 10)

@@ -104,20 +104,3 @@ def test_settle_time_of_an_exponential():
     assert pwgen.settle_time(time, value, 1e-9, 19e-9) == pytest.approx(0.5e-9 * np.log(100), rel=0.01)
     with pytest.raises(measure.MeasurementError):
         pwgen.settle_time(time, np.zeros_like(time), 1e-9, 19e-9)
-
-
-@pytest.mark.parametrize("rise_offset, fall_offset", [(0.0, 0.03), (0.03, 0.0)])
-def test_trim_takes_the_worse_window_in_either_order(monkeypatch, rise_offset, fall_offset):
-    def width(code):
-        return 2.7 - 0.02 * code
-
-    def fire(code, name=None):
-        widths = {"rise": (width(code) + rise_offset) * 1e-9, "fall": (width(code) + fall_offset) * 1e-9}
-        return [pwgen.Window(edge, 0, 0, 0, widths[edge], 0, 0, 0, 0) for edge in ("rise", "fall")]
-
-    monkeypatch.setattr(pwgen, "fire", fire)
-    code, found = pwgen.trim_bias(2.00)
-    # mean width 2.7 - 0.02 code + 0.015 crosses 2.00 between codes 35 and 36
-    assert code in (35, 36)
-    assert found == pytest.approx(max(width(code) + rise_offset, width(code) + fall_offset, key=lambda w: abs(w - 2.0)))
-    assert abs(found - 2.00) <= 0.03

@@ -1,0 +1,55 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from frotx import measure, prbs, pulse_bench, pulses  # noqa: E402
+
+N_PULSES = 4
+IDLE = 100e-9
+folder = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+half = vdd / 2
+
+try:
+    wave = pulse_bench.read(folder / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(pulse_tgl)", "v(seq_busy)",
+                                                   "v(seq_start)"])
+    # The trim searches run ahead of start_tx in the same transient: judge only what follows it.
+    starts = measure.crossings(wave["time"], wave["v(seq_start)"], half, "rise")
+    if starts.size != 1:
+        raise measure.MeasurementError(f"start_tx rose {starts.size} times, once expected")
+    after = wave["time"] >= starts[0] - 1e-9
+    wave = {name: value[after] for name, value in wave.items()}
+    time = wave["time"]
+
+    # PULSES AT THE ANTENNA, compared from their trigger edges
+    bits = prbs.bits(N_PULSES)
+    triggers = measure.crossings(time, wave["v(pulse_tgl)"], half)
+    found, windows = pulses.count(time, wave["v(pad)"], bits, anchors=triggers)
+    for index, window in enumerate(windows):
+        print(f"window{index}: start {window['start'] * 1e9:.3f} ns, {window['crossings']} crossings, "
+              f"{window['vpp'] * 1e3:.0f} mVpp, {window['frequency'] / 1e6:.0f} MHz, "
+              f"{'pulse' if window['good'] else 'not a pulse'}, polarity {window.get('polarity_ok', '-')}")
+
+    # BPSK AS DRIVEN, sampled from 0.5 to 2 ns after each trigger, against the reference PRBS
+    if triggers.size != N_PULSES:
+        raise measure.MeasurementError(f"pulse_tgl toggled {triggers.size} times, {N_PULSES} expected")
+    levels = [int(measure.average(time, wave["v(bpsk)"], edge + 0.5e-9, edge + 2.0e-9) > half) for edge in triggers]
+
+    # ENERGY FROM start_tx TO SLEEP, AND IDLE CURRENT
+    sleeps = measure.crossings(time, wave["v(seq_busy)"], half, "fall")
+    if sleeps.size != 1:
+        raise measure.MeasurementError(f"busy fell {sleeps.size} times, once expected")
+    supply = -wave["i(vsup)"] * vdd
+    energy = measure.integral(time, supply, starts[0], sleeps[0] + 2e-9)
+    idle = -measure.average(time, wave["i(vsup)"], time[-1] - IDLE / 2, time[-1])
+except measure.MeasurementError as error:
+    sys.exit(f"burst.dat: {error}")
+
+print("pulses =", found)
+print("windows =", len(windows))
+print("triggers =", triggers.size)
+print("bpsk_errors =", sum(level != bit for level, bit in zip(levels, bits)))
+print(f"pulse_energy_pj = {energy / N_PULSES * 1e12:.4g}")
+print(f"idle_ua = {idle * 1e6:.4g}")

@@ -1,3 +1,0 @@
-from frotx import pulse_bench
-
-pulse_bench.report(pulse_bench.run())

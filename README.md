@@ -40,33 +40,7 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads (no block is drawn yet and
-no figure comes from a model), in the `signoff run signoff/frotx.toml` of `.ci/run` on a clean clone of
-commit 2edf331. Each corner's DCO and bias codes were trimmed by the bench at
-that corner. Rows that miss are in `signoff/pending`.
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| bias settling after bias_en (ns) | <= 8.01 | 2.30 | 4.16 | 3.73 | 2.75 | 2.89 |
-| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.03 | 1.33 | 1.33 | 0.80 | 0.86 |
-| lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.86 | 2.71 |
-| highest DCO frequency (GHz) | >= 3.60 | 5.24 | 3.92 | 3.90 | 6.83 | 6.49 |
-| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.2 | 10.4 | 10.9 | 12.8 | 12.1 |
-| swing into the antenna, all units on (mV) | >= 400 | 933 | 525 | 519 | 1115 | 1008 |
-| band rejection, worst of 8 windows (dB) | >= 15 | 20.9 | not measured | not measured | 19.7 | 21.7 |
-| pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
-| energy per pulse, burst with wake (pJ) | <= 100 | 60.5 | | | | |
-| idle current after a burst (uA) | <= 5 | 0.11 | 0.08 | 0.14 | 0.08 | 4.41 |
-| idle current, every drive unit selected (uA) | <= 5 | 0.02 | 0.00 | 0.03 | 0.00 | 4.50 |
-| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.979-1.994 | 1.977-2.002 | 1.973-2.003 | 1.972-1.978 | 2.008-2.014 |
-| extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
-
-"Not measured" means that the antenna did not come to rest within 1.7 ns after a window, so the
-band-PSD measurement refuses the record. The mismatch row (16 fixed seeds at tt) is not met:
-12 samples gave a loss between -2.3 and 5.8 dB against the matched 20.9 dB, three of them above
-4 dB, and 4 samples had a window that did not come to rest. The stretch rows (25 dB, 55 pJ) are
-not met. The budget rows (capacitor, splitter and release mismatch), the model and the sequencer's
-own benches and flow are not built yet.
+RESULTS_TABLE
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
@@ -82,9 +56,15 @@ make tt      # main job: one four-pulse burst at tt, its figures and build/plots
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-Longer runs stay outside CI: `make sweeps` simulates all 512 DCO codes and `make pwgen-check`
-characterises the bias and pulse-width generator (t_on, T, t_off, skews, idle current, wake
-windows), each at `CORNER=tt` or another corner.
+Longer runs stay outside CI, each at `CORNER=tt` or another corner where it takes one:
+
+| command | what it runs |
+|---|---|
+| `make sweeps` | all 512 DCO codes with the splitter load |
+| `make pwgen-check` | the bias and pulse-width generator: t_on, T, t_off, skews, idle current, wake windows |
+| `make crossings` | the pulse and release benches at sf and fs, 1.71 and 1.89 V, -40 and 85 C, into `doc/crossings.md` |
+| `make step-check` | the tt pulse bench at a 4 ps and a 2 ps largest step |
+| `make idle-table` | each block's supply current after a burst, at ff_hot and tt |
 
 The project needs, on PATH: ngspice 45 with its d_cosim code model and the Icarus interface
 (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` (sky130A with
@@ -127,10 +107,11 @@ benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 
 
 | folder | holds |
 |---|---|
-| `netlist/` | one hand-written subcircuit a file |
+| `netlist/` | one hand-written subcircuit a file, with its unit subcircuits |
+| `layout/` | the PA core in Magic Tcl, from the kit's device generators |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | the sign-off benches (Python commands that write plain ngspice decks) |
-| `frotx/` | measurement code: band PSD, pulses, waveform helpers, trim searches |
+| `benches/` | plain ngspice decks, their post scripts, and the shared trim search (`trim.ctl`) |
+| `frotx/` | measurement code: band PSD, pulses, windows, skews, DCO tables |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and notes on design failures |

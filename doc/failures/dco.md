@@ -42,3 +42,9 @@ inverters are now sized against each other for a 50% duty into the splitter's in
 ## Leakage in sleep
 Larger cap-line inverters took the idle current at ff_hot to 0.7 to 2.3 uA, depending on the
 code. The static enable and cap-line pfets are hvt.
+
+## Code search in the deck lost its state
+The first in-deck search stopped with "vector fast is not available". Every tran makes a new plot
+the current one, and a vector made with let goes into the current plot, so the search state vanished
+with the next run. The search keeps its vectors in the const plot, switches back to it after each
+run (setplot const), copies the frequency from the run's plot and destroys that plot.
