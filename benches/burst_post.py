@@ -13,8 +13,8 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 half = vdd / 2
 
 try:
-    wave = pulse_bench.read(folder / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(pulse_tgl)", "v(seq_busy)",
-                                                   "v(seq_start)"])
+    wave = pulse_bench.read(folder / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(pulse_tgl)", "v(seq_pulse_tgl)",
+                                                   "v(seq_busy)", "v(seq_start)"])
     # The trim searches run ahead of start_tx in the same transient: judge only what follows it.
     starts = measure.crossings(wave["time"], wave["v(seq_start)"], half, "rise")
     if starts.size != 1:
@@ -23,10 +23,13 @@ try:
     wave = {name: value[after] for name, value in wave.items()}
     time = wave["time"]
 
-    # PULSES AT THE ANTENNA, compared from their trigger edges
+    # PULSES AT THE ANTENNA, compared from the sequencer's own toggle edges
+    # The DCO runs free, so a pulse's RF phase is told against the sequencer's clock. The kit gate
+    # ahead of pulse_tgl rises and falls about 120 ps apart, which alone would turn every other window.
     bits = prbs.bits(N_PULSES)
     triggers = measure.crossings(time, wave["v(pulse_tgl)"], half)
-    found, windows = pulses.count(time, wave["v(pad)"], bits, anchors=triggers)
+    toggles = measure.crossings(time, wave["v(seq_pulse_tgl)"], half)
+    found, windows = pulses.count(time, wave["v(pad)"], bits, anchors=toggles)
     for index, window in enumerate(windows):
         print(f"window{index}: start {window['start'] * 1e9:.3f} ns, {window['crossings']} crossings, "
               f"{window['vpp'] * 1e3:.0f} mVpp, {window['frequency'] / 1e6:.0f} MHz, "

@@ -67,13 +67,23 @@ Longer runs stay outside CI, each at `CORNER=tt` or another corner where it take
 | `make idle-table` | each block's supply current after a burst, at ff_hot and tt |
 
 The project needs, on PATH: ngspice 45 with its d_cosim code model and the Icarus interface
-(`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` (sky130A with
-sky130_fd_pr and sky130_fd_sc_hd), and the sign-off tool `signoff`. Python packages are in
-`requirements.txt`. `.ci/run` installs what is missing and runs `make test`.
+(`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 PDK under
+`$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and the sign-off tool `signoff`.
+Python packages are in `requirements.txt`. `.ci/run` installs what is missing and runs `make test`.
 
-`signoff run signoff/frotx.toml` is the project's sign-off. Its last line is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list,
+The project's sign-off is `signoff run` on `signoff/frotx.toml` (the whole transmitter, with the PA
+core extracted from its layout) and on `signoff/frotx_pa_core.toml` (the drawn core alone: DRC, LVS,
+extraction and its capacitor match). The last line of each run is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the pending list,
 `signoff/pending`, which gives the reason and best figure of each.
+
+Every bench is a plain ngspice deck under `benches/` that runs as it stands (`cd benches && ngspice
+pulse.sp` at tt), with the kit's models and the netlists included by path. Under signoff the corner's
+models, temperature and supply replace the deck's own, and the drawn PA core replaces its schematic.
+The trim search (`benches/trim.ctl`) runs in the same ngspice run as the pulses it trims, so a
+mismatch sample is trimmed on its own die, and the pulse deck fires the matched die of a sample in
+that run too. Post scripts in Python only measure what a deck wrote. The burst deck runs the
+sequencer through d_cosim, so it takes `$ROOT` from signoff and runs through `signoff sim`.
 
 ## Interface
 

@@ -78,5 +78,21 @@ ngspice stopped with "timestep too small" when the stop time was a whole number 
 decks keep their stop times off the step grid.
 
 ## t_on shorter than the splitter's delay
-See the note on the first RF lobe. t_on is set by six delay inverters, 104 ps at ff_cold, 153 ps at
-tt and 167 ps at ss_cold in the release bench.
+With six delay inverters at L 0.18, t_on was 104 ps at ff_cold, 153 ps at tt and 167 ps at ss_cold
+in the release bench, while the splitter needs 0.5 to 1.3 ns from pc to a PA input at full swing (see
+the note on the splitter's gate latency). The PA units were enabled on a PA input at rest, and the
+pulse bench at tt showed a step of about 0.25 V at the antenna for the first 0.4 ns of every window,
+with the worst window at 10.7 to 11.1 dB of band rejection.
+
+The turn-on chain is now eight inverters at L 0.4, which gave a t_on of 950 to 960 ps at tt (release
+bench, two mismatch samples). Starting the starved line from the end of that chain moved the
+trimmed codes to 19 at ff_cold and 62 to 63 at ss_hot, and starting it from the chain's fourth
+stage moved them to 8 and 24, because the part of t_on ahead of the line's start adds to the window
+that the line must time. The line now starts from the sixth stage, which gave codes of 12 to 15 at
+ff_cold, 23 to 26 at tt, 39 to 44 at ss_cold and 37 to 41 at ss_hot (release bench, two samples a
+corner).
+
+The longer t_on costs time in the pulse period. At tt pa_en now falls about 3.6 ns after the trig
+edge, against the 4 ns at which the sequencer changes bpsk, and the window and restore take about
+3.1 ns, against the 2.3 ns of the architecture's timing budget. At ss_hot the margin to the bpsk
+change is gone. A splitter whose gate-to-output delay is shorter would give the time back.
