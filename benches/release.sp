@@ -122,7 +122,8 @@ echo "trim_bias = $&trim_bias"
 alterparam bias_code = $&trim_bias
 alterparam rf_delay = 0
 reset
-let t_stop = t_first + 3*t_next + 4.5e-9
+* The last window's restore comes about 4 ns after its trig edge at ss, with t_on past the splitter's delay.
+let t_stop = t_first + 3*t_next + 6e-9
 tran 4p $&t_stop
 set wr_singlescale
 set wr_vecnames

@@ -178,7 +178,9 @@ from the waveforms, R13 to R18 from the netlists and benches.
        by 1.1 dB.
      - high
      - Largest step 4 ps inside the windows and in the DCO trim.
-     - ``make step-check``: the tt pulse bench at 4 ps and at 2 ps, recorded in the README.
+     - ``make step-check``: the tt pulse bench at 4 ps and at 2 ps, recorded in the README. Not
+       met yet: six of eight windows do not come to rest at either step, and one of the two that
+       rest moved by 2.3 dB.
    * - R17
      - The swing row took the whole record's peak to peak, edge steps included, so a dead DCO
        could pass it.

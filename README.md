@@ -40,11 +40,66 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic of every block with the floorplan's wire loads, except the PA
+core, which is simulated as extracted from its layout (Magic, capacitance only). No figure comes
+from a model yet. The runs are a whole sign-off run of commit 0b3036a on a clean clone (`.ci/run`,
+SIGNOFF OPEN) and, for the burst rows, `signoff sim signoff/frotx.toml burst` at the five corners on
+commit adb7751, whose only change is the burst bench's polarity reference. Each corner's DCO and
+bias codes were trimmed by the bench at that corner, inside the run that it measures. Rows that
+miss are in `signoff/pending` with their reasons.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| bias settling after bias_en (ns) | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
+| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.04 | 1.34 | 1.34 | 0.80 | 0.87 |
+| lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.87 | 2.71 |
+| highest DCO frequency (GHz) | >= 3.60 | 5.25 | 3.92 | 3.91 | 6.85 | 6.50 |
+| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.2 | 10.4 | 10.8 | 12.7 | 12.2 |
+| swing into the antenna, all units on (mV) | >= 400 | 803 | 338 | 180 | 1035 | 980 |
+| band rejection, worst of 8 windows (dB) | >= 15 | not measured | not measured | not measured | 17.6 | 22.0 |
+| windows that come to rest, of 8 | 8 | 2 | 0 | 0 | 8 | 8 |
+| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-2.003 | 1.987-1.996 | 1.992-1.997 | 1.976-1.981 | 2.000-2.005 |
+| pulses of a four-pulse burst | 4 | 4 | 0 | 0 | 4 | 4 |
+| energy per pulse, burst with wake (pJ) | <= 100 | 71.3 | | | | |
+| idle current after a burst (uA) | <= 5 | 0.15 | 0.11 | 0.19 | 0.10 | 6.18 |
+| idle current, every drive unit selected (uA) | <= 5 | 0.02 | 0.00 | 0.06 | 0.01 | 6.10 |
+| extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
+| the same with the line started opposite to trig | 0 | | 0 | | | 0 |
+| PA node duty, na and nb (% of VDD) | 47-53 | 29.6-50.5 | 17.6-65.3 | 27.7-78.3 | 31.0-38.7 | 37.4-46.9 |
+| splitter skew, 8 seeds (ps) | <= 10 | 4.1-8.9 | 4.2-19.9 | 7.6-21.9 | 1.2-4.6 | 0.5-4.0 |
+| release skew over the seeds run (ps) | <= 10 | 145-390 | | | 59-297 | |
+| capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.001-0.03 | 0.001-0.03 | 0.001-0.03 | 0.001-0.03 | 0.001-0.03 |
+| trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 46 | 7, 44, 42 | 1, 49, 16 | 1, 31, 19 |
+
+"Not measured" means that some window did not come to rest within 1.7 ns of pa_en's fall, so the
+band-PSD measurement refuses its record. At tt the two windows that rest give 23.1 and 25.2 dB
+(`doc/failures/window_tail.md`). The release skew at tt is from `signoff sim ... release --samples
+2` on this commit's release deck, and at ff_cold from the 8 seeds of the sign-off run. That run's
+deck stopped before the last restore once t_on had grown, and 32 of its 40 runs gave no figure. The mismatch row (16 seeds at tt) has no figure, because every
+sample or its matched die has a window that does not come to rest. Over the 16 seeds the
+trimmed windows lay between 1.979 and 2.041 ns.
+
+The idle current by block at ff_hot, 50 to 100 ns after a burst (`make idle-table` on commit 0b3036a),
+against the architecture's budget:
+
+| block | uA | budget (uA) |
+|---|---|---|
+| PA core (extracted) | 1.01 | 1.5 |
+| DCO | 0.21 | 0.8 |
+| splitter | 4.89 | 0.7 |
+| pwgen | 0.06 | 0.4 |
+| bias | 0.01 | 0.2 |
+| total | 6.18 | 5.0 |
+
+`make sweeps` at tt, on the DCO and splitter netlists of commit 0b3036a, simulated all 512 DCO codes: 2.217 to 5.254 GHz, a largest
+step of 12.2 MHz in the band, and 3494.1 MHz at drv 3, cap 41. `make step-check` at tt (commit 0b3036a) ran
+the pulse bench at a largest step of 4 ps and of 2 ps. Six of the eight windows did not come to rest in
+either run, so the worst-case rejection has no figure. The two that rest moved from 25.23 to
+25.54 dB and from 23.09 to 25.38 dB, the second outside the 0.3 dB that the step was chosen for.
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
-The plot is written by `scripts/plot_burst.py` from the tt run of the burst bench (`make tt`
+The plot is written by `scripts/plot_burst.py` from the tt run of the burst bench on commit adb7751 (`make tt`
 writes the same plot to `build/plots/burst_tt.png`).
 
 ## Use
@@ -128,5 +183,8 @@ benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 
 
 ## CI
 
-`.ci/run` took 826 s of wall time on an 8-core machine for commit 2edf331, the run that made the
-results above (pytest, then the whole sign-off run with its two planted faults). It ended SIGNOFF OPEN.
+`.ci/run` took 3755 s of wall time on an 8-core machine for commit 0b3036a on a clean clone
+(pytest, the layout, then the whole sign-off run of both configurations), while four other
+simulations shared the machine. It used 391 CPU-minutes. frotx ended SIGNOFF OPEN and frotx_pa_core
+SIGNOFF PASS. That is over the 30 minutes that CI aims at: a mismatch sample takes about 10 minutes,
+because it trims and fires two dies, and the burst about 10 minutes.
