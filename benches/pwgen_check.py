@@ -1,21 +1,10 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
 from frotx import measure, pwgen
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
-
-
-def load(name):
-    path = folder / name
-    names = path.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise measure.MeasurementError(f"{path} has {data.shape} values under {len(names)} names")
-    return dict(zip(names, data.T))
 
 
 def fired(wave, edges):
@@ -35,11 +24,11 @@ def supply_ua(wave, source, start, stop):
 
 
 # CODE RANGE
-figure("t_code0_min_ns", min(window.width for window in fired(load("code0.dat"), ["rise", "fall"])) * 1e9)
-figure("t_code63_max_ns", max(window.width for window in fired(load("code63.dat"), ["rise", "fall"])) * 1e9)
+figure("t_code0_min_ns", min(window.width for window in fired(measure.read_record(folder / "code0.dat"), ["rise", "fall"])) * 1e9)
+figure("t_code63_max_ns", max(window.width for window in fired(measure.read_record(folder / "code63.dat"), ["rise", "fall"])) * 1e9)
 
 # BURST AT THE TRIMMED CODE
-burst = load("burst.dat")
+burst = measure.read_record(folder / "burst.dat")
 time = burst["time"]
 found = fired(burst, ["rise", "fall"])
 wake = measure.crossings(time, burst["v(en)"], vdd / 2, "rise")
@@ -70,6 +59,6 @@ figure("pwgen_energy_pj", (charge - standing * 1e-6 * 8e-9) * vdd * 1e12)
 figure("bias_energy_pj", bias_ua * 1e-6 * vdd * 48e-9 * 1e12)
 
 # TRIG MOVED IN SLEEP
-asleep = load("asleep.dat")
+asleep = measure.read_record(folder / "asleep.dat")
 count = sum(measure.crossings(asleep["time"], asleep[name], vdd / 2, "rise").size for name in ("v(pa_en)", "v(pc)"))
 figure("asleep_windows", count)

@@ -10,20 +10,11 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 CYCLE = 8.013e-9
 
 
-def load(name):
-    path = folder / name
-    names = path.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise measure.MeasurementError(f"{path} has {data.shape} values under {len(names)} names")
-    return dict(zip(names, data.T))
-
-
 def count_windows(time, pa_en):
     return len(measure.windows(time, pa_en, vdd / 2))
 
 
-wave = load("wake.dat")
+wave = measure.read_record(folder / "wake.dat")
 time = wave["time"]
 wakes = measure.crossings(time, wave["v(bias_en)"], vdd / 2, "rise")
 sleeps = measure.crossings(time, wave["v(bias_en)"], vdd / 2, "fall")
@@ -64,7 +55,7 @@ print(f"extra_windows = {started + len(windows) - 1 + count_windows(time, wave['
 
 # LINE STARTED AGAINST ITS INPUT
 # An output that starts released counts as a window too.
-line = load("line_start.dat")
+line = measure.read_record(folder / "line_start.dat")
 if measure.crossings(line["time"], line["v(bias_en)"], vdd / 2, "rise").size != 2:
     raise measure.MeasurementError("the line-start run does not wake twice")
 if not (line["v(xtx.xpwgen.q1)"][0] < vdd / 2 and line["v(xtx.xpwgen.done)"][0] > vdd / 2):
@@ -74,5 +65,5 @@ rises = sum(measure.crossings(line["time"], line[name], vdd / 2, "rise").size fo
 print(f"line_start_windows = {started + rises}")
 
 # IDLE WITH EVERY DRIVE UNIT SELECTED
-idle = load("idle.dat")
+idle = measure.read_record(folder / "idle.dat")
 print(f"idle_drv_all_ua = {-measure.average(idle['time'], idle['i(vsup)'], 10e-9, 20e-9) * 1e6:.4g}")

@@ -74,3 +74,17 @@ def integral(time, value, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, value)
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def read_record(path):
+    """Every vector of a wrdata file written with wr_singlescale and wr_vecnames, by its name."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if names[:1] != ["time"] or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise MeasurementError(f"{path}: a header of time and {len(names) - 1} vectors over "
+                               f"{table.shape[1]} columns and {table.shape[0]} rows")
+    return dict(zip(names, table.T))

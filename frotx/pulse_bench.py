@@ -10,22 +10,12 @@ REST = 1.7e-9       # time after pa_en's fall that every record must be given to
 
 
 def read(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by their names."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasurementError(f"{path}: {error}") from None
-    if names[:1] != ["time"] or table.shape[1] != len(names) or table.shape[0] < 2:
-        raise measure.MeasurementError(f"{path}: a header of time and {len(names) - 1} vectors over "
-                                       f"{table.shape[1]} columns and {table.shape[0]} rows")
-    found = {}
-    for column in ("time", *columns):
-        if column not in names:
-            raise measure.MeasurementError(f"{path} holds no vector {column}")
-        found[column] = table[:, names.index(column)]
-    return found
+    """The time and COLUMNS of a wrdata record, by their names."""
+    record = measure.read_record(path)
+    missing = [column for column in ("time", *columns) if column not in record]
+    if missing:
+        raise measure.MeasurementError(f"{path} holds no vector {', '.join(missing)}")
+    return {column: record[column] for column in ("time", *columns)}
 
 
 def rf_swing(time, value, start, stop, period):
