@@ -41,8 +41,9 @@ JOBS ?= 4
 sweeps:
 	signoff sim benches/extra.toml dco_sweep --corner $(CORNER)
 
+# A miss makes signoff sim exit 1; the table that follows lists every point, misses included.
 crossings: sequencer
-	signoff sim benches/extra.toml pulse release --corner sf,fs --at vdd=1.71,1.89 --at temp=-40,85 \
+	-signoff sim benches/extra.toml pulse release --corner sf,fs --at vdd=1.71,1.89 --at temp=-40,85 \
 		--samples 0 --out build/signoff/crossings -j $(JOBS)
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings > doc/crossings.md
 

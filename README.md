@@ -96,6 +96,9 @@ step of 12.2 MHz in the band, and 3494.1 MHz at drv 3, cap 41. `make step-check`
 the pulse bench at a largest step of 4 ps and of 2 ps. Six of the eight windows did not come to rest in
 either run, so the worst-case rejection has no figure. The two that rest moved from 25.23 to
 25.54 dB and from 23.09 to 25.38 dB, the second outside the 0.3 dB that the step was chosen for.
+`make crossings` on commit e5e55f9 (sf and fs, 1.71 and 1.89 V, -40 and 85 C) is in `doc/crossings.md`:
+band rejection is measured at one of the eight points (20.4 dB), and the release skew misses at all
+eight.
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
