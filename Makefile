@@ -21,6 +21,11 @@ build/layout/frotx_pa_core.gds: layout/frotx_pa_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1
 	test -s $@
 
+# PA CORE PLOT
+.PHONY: layout-png
+layout-png: build/layout/frotx_pa_core.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/render_layout.py $< doc/pa_core_layout.png
+
 # MAIN JOB: one burst at tt, its figures and its spectrum
 tt: sequencer
 	signoff sim signoff/frotx.toml burst --corner tt --out build/signoff/frotx.sim.burst

@@ -149,7 +149,10 @@ from the waveforms, R13 to R18 from the netlists and benches.
      - high
      - Every stage from the DCO to the PA input sized for a fan-out of 3 to 4 at ss_cold.
      - Row pa_duty; band_rejection and burst_job at ss_cold and ss_hot;
-       ``doc/failures/ss_corners.md``.
+       ``doc/failures/ss_corners.md``. Not met: three rounds of the chain are recorded there, and
+       none drives the PA input at ss with the ring as its source. The PA units' enable devices
+       now sit at the PA node, so a unit that is off no longer couples the running input onto
+       na and nb (``doc/failures/pa_feedthrough.md``).
    * - R13
      - The mismatch bench trimmed the DCO and bias in decks of their own, each a different die,
        so the sample windows landed at 1.76-2.26 ns.
@@ -179,8 +182,9 @@ from the waveforms, R13 to R18 from the netlists and benches.
      - high
      - Largest step 4 ps inside the windows and in the DCO trim.
      - ``make step-check``: the tt pulse bench at 4 ps and at 2 ps, recorded in the README. Not
-       met yet: six of eight windows do not come to rest at either step, and one of the two that
-       rest moved by 2.3 dB.
+       met on the run recorded there (commit 0b3036a): six of eight windows did not come to rest
+       at either step, and one of the two that rested moved by 2.3 dB. It has not been run again
+       since the windows came to rest at tt.
    * - R17
      - The swing row took the whole record's peak to peak, edge steps included, so a dead DCO
        could pass it.

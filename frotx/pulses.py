@@ -7,7 +7,9 @@ from frotx import measure, psd
 HALF_SWING = 0.1     # V: crossings count only between -100 mV and +100 mV (200 mVpp)
 MIN_CROSSINGS = 10
 QUIET_GAP = 1.5e-9   # s: activity closer than this is one window
-MARGIN = (0.5e-9, 1.5e-9)
+# The record opens 1 ns ahead of the RF so that it holds the release step, which comes t_on (up to
+# about 0.5 ns) before pa_en and is part of what the pulse sends.
+MARGIN = (1.0e-9, 1.5e-9)
 
 
 def swing_crossings(time, value, half=HALF_SWING):

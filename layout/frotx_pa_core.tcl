@@ -242,24 +242,26 @@ proc line_run {row_y x half line top bottom} {
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 
-# PA unit of weight 1 in slot k: enb on p0 (l 0.18), in on p1 and n1, en on n0, drains to the PA node
+# PA unit of weight 1 in slot k: in on p0 and n0 at the rails, enb on p1 (l 0.18) and en on n1, drains to
+# the PA node. The enable devices sit at the node so that a unit that is off isolates it from in.
 proc pa_slice {row_y x0 k} {
     global pfet nfet pfet_bottom t_in t_en t_node t_enb
     set nfet_top [expr {[track_y 0 $t_in] - 0.785}]
     slice $row_y $x0 [dict create \
-        p0 [list $pfet 3.6 0.18] p1 [list $pfet 3.0] n0 [list $nfet 1.0] n1 [list $nfet 1.0] \
-        a "-" b [list both $t_in] c [list both $t_node] d "-" up {s0} down {s0}] $nfet_top
-    # split line a: enb from above, en from below
-    set xa [expr {$x0 + 0.6}]
-    line_run $row_y $xa 0.085 [list above [expr {$t_enb + $k}]] [expr {$row_y + $pfet_bottom - 0.205}] 0
-    line_run $row_y $xa 0.085 [list below [expr {$t_en + $k}]] 0 [expr {$row_y + $nfet_top + 0.205}]
+        p0 [list $pfet 3.0] p1 [list $pfet 3.6 0.18] n0 [list $nfet 1.0] n1 [list $nfet 1.0] \
+        a [list both $t_in] b "-" c [list both $t_node] d "-" up {s0} down {s0}] $nfet_top
+
+    # split line b: enb from above, en from below
+    set xb [expr {$x0 + 1.8}]
+    line_run $row_y $xb 0.085 [list above [expr {$t_enb + $k}]] [expr {$row_y + $pfet_bottom - 0.205}] 0
+    line_run $row_y $xb 0.085 [list below [expr {$t_en + $k}]] 0 [expr {$row_y + $nfet_top + 0.205}]
 }
 
 # NAND half of an enable gate: enb = not (pa_en and unit)
 proc nand_slice {row_y x0 k} {
     global pfet nfet t_unit t_in t_enb
     slice $row_y $x0 [dict create \
-        p0 [list $pfet 0.84] p1 [list $pfet 0.84] n0 [list $nfet 0.84] n1 [list $nfet 0.84] \
+        p0 [list $pfet 0.84] p1 [list $pfet 2.5] n0 [list $nfet 0.84] n1 [list $nfet 0.84] \
         a [list both $t_unit] b [list both $t_in] c [list below [expr {$t_enb + $k}]] \
         d [list above [expr {$t_enb + $k}]] up {s0 d1} down {s0}]
 }
@@ -268,7 +270,7 @@ proc nand_slice {row_y x0 k} {
 proc nor_slice {row_y x0 k} {
     global pfet nfet t_selb t_node t_en
     slice $row_y $x0 [dict create \
-        p0 [list $pfet 1.68] p1 [list $pfet 1.68] n0 [list $nfet 0.42] n1 [list $nfet 0.42] \
+        p0 [list $pfet 1.68] p1 [list $pfet 1.68] n0 [list $nfet 0.84] n1 [list $nfet 0.42] \
         a [list both $t_node] b [list both $t_selb] c [list above [expr {$t_en + $k}]] \
         d [list below [expr {$t_en + $k}]] up {s0} down {s0 d1}]
 }
@@ -422,7 +424,7 @@ rect metal2 [expr {$x_nb - 0.3}] [expr {[track_y $row_low $t_node] - 0.2}] [expr
 
 # ---------------------------------------------------------------- PRE-CHARGE AND PRE-DISCHARGE
 
-# Four pfet fingers of 16 um between vdd and na, two nfet fingers of 12 um between nb and vss.
+# Five pfet fingers of 16 um between vdd and na, two nfet fingers of 12 um between nb and vss.
 # Each finger has a gate contact at both ends to halve the poly delay.
 set y_mid [expr {([lindex $row_cy 0] + [lindex $row_cy 1]) / 2.0}]
 set y_supply [expr {$y_mid + 2.0}]
@@ -443,16 +445,16 @@ proc finger_bank {device w xs x_join y_mid y_supply y_node} {
     rect metal1 [expr {$x_join - 0.15}] [expr {$y_mid - $half - 0.435}] [expr {$x_join + 0.15}] [expr {$y_mid + $half + 0.435}]
 }
 
-set pc_x {30.0 31.2 32.4 33.6}
+set pc_x {30.0 31.2 32.4 33.6 34.8}
 finger_bank $pfet 16 $pc_x 28.8 $y_mid $y_supply $y_node
-rect nwell 27.2 [expr {$y_mid - 9.0}] 34.6 [expr {$y_mid + 9.0}]
+rect nwell 27.2 [expr {$y_mid - 9.0}] 35.8 [expr {$y_mid + 9.0}]
 rect nsubdiff 27.6 [expr {$y_mid - 7.0}] 28.0 [expr {$y_mid + 7.0}]
 rect nsubdiffcont 27.715 [expr {$y_mid - 6.8}] 27.885 [expr {$y_mid + 6.8}]
 rect locali 27.63 [expr {$y_mid - 6.98}] 27.97 [expr {$y_mid + 6.98}]
 rect viali 27.715 [expr {$y_mid - 6.8}] 27.885 [expr {$y_mid + 6.8}]
 rect metal1 27.64 [expr {$y_mid - 7.0}] 27.96 [expr {$y_mid + 7.0}]
 via1 27.8 $y_supply
-rect metal2 [expr {$x_vdd - 0.4}] [expr {$y_supply - 0.4}] 34.0 [expr {$y_supply + 0.4}]
+rect metal2 [expr {$x_vdd - 0.4}] [expr {$y_supply - 0.4}] 35.2 [expr {$y_supply + 0.4}]
 rect metal2 29.8 [expr {$y_node - 0.4}] [expr {$x_na + 0.3}] [expr {$y_node + 0.4}]
 
 set pd_x [list [expr {$xb_start + 4.0}] [expr {$xb_start + 5.2}]]

@@ -3,22 +3,22 @@
 
 * tri-state inverter slice of one unit weight
 .subckt frotx_pa_unit vdd vss in en enb y
-xmpe p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ standard vt, as cold as the input pfet; l 0.18 cuts its off current 20 times, about 0.25 uA for PA-B at ff_hot; at the rail to keep y light
-xmpi y in p1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the nfet for a 50% duty at na and nb
-xmni y in n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 kohm a stack at ss for one weight, 200 ohm for 30
-xmne n1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the input device
+xmpi p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the nfet for a 50% duty at na and nb
+xmpe y enb p1 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ at y, so a unit that is off isolates y from in and stops as soon as it turns off; l 0.18 cuts its off current 20 times, about 0.25 uA for PA-B at ff_hot
+xmne y en n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at y, as the enable pfet
+xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 kohm a stack at ss for one weight, 200 ohm for 30
 .ends frotx_pa_unit
 
 * enable gate slice of one unit weight, shared by PA-A and PA-B: NAND gives enb from pa_en, NOR gives en from pa_enb
 .subckt frotx_pa_gate vdd vss pa_en pa_enb sel selb en enb
 xmnb1 enb pa_en nb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the width of an inverter
 xmnb2 nb1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmpb1 enb pa_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls enb high at the window's end
-xmpb2 enb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmpn1 pn1 pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pfets of the NOR, four times the nfet
+xmpb1 enb pa_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fan-out about 4 into the two enable pfets, as wide as 250 fF on pa_en allows
+xmpb2 enb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, holds a deselected unit off
+xmpn1 pn1 pa_enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pfets of the NOR, twice the nfet
 xmpn2 en selb pn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmnn1 en pa_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: en falls through it, rises through the pfets
-xmnn2 en selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnn1 en pa_enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the unit nfets off at the window's end, fan-out about 2
+xmnn2 en selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 .ends frotx_pa_gate
 
 .subckt frotx_pa_select vdd vss unit selb
@@ -135,11 +135,12 @@ xb7_6 vdd vss in en7 enb7 nb frotx_pa_unit
 xb7_7 vdd vss in en7 enb7 nb frotx_pa_unit
 
 * PRE-CHARGE OF na, PRE-DISCHARGE OF nb
-* The pfet is 2.7 times the nfet so that both nodes reach their rails at the same time.
-xmpc1 na pc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four fingers of 16 um, about 50 ohm
+* The pfet is 3.3 times the nfet because a cold pfet restores na more slowly than the nfet restores nb.
+xmpc1 na pc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ five fingers of 16 um, a fifth added for the cold pfet
 xmpc2 na pc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpc3 na pc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpc4 na pc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpc5 na pc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnd1 nb pd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two fingers of 12 um, about 50 ohm
 xmnd2 nb pd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

@@ -4,15 +4,29 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l={l} ad={0.29*wp} as={0.29*w
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends frotx_pwgen_inv
 
+* static inverter for the delay chains and output tapers
+* The pfet is standard Vt at L 0.18, which leaks about 0.13 nA/um at ff_hot against 36 nA/um at L 0.15
+* and stays fast when cold, where hvt doubles the delay.
+.subckt frotx_pwgen_drv vdd vss a y wn=0.42 wp=1
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends frotx_pwgen_drv
+
 * always-on pass gate, stands in for an inverter's delay
-.subckt frotx_pwgen_pass vdd vss a y wn=0.42 wp=0.84
+.subckt frotx_pwgen_pass vdd vss a y wn=0.42 wp=1
 xmn a vdd y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmp a vss y vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmp a vss y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends frotx_pwgen_pass
 
-.subckt frotx_pwgen_nand vdd vss a b y wn=0.84 wp=0.84
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* one turn-on delay stage, non-inverting so that the chain can grow or shrink a stage at a time
+.subckt frotx_pwgen_stage vdd vss a y
+x1 vdd vss a m frotx_pwgen_drv wn=0.42 wp=1 $ minimum, about 50 ps at ss
+x2 vdd vss m y frotx_pwgen_drv wn=0.42 wp=1
+.ends frotx_pwgen_stage
+
+.subckt frotx_pwgen_nand vdd vss a b y wn=0.84 wp=1
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends frotx_pwgen_nand
@@ -90,53 +104,58 @@ xmrp2 runb run rm1 vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.
 xmrn1 runb start rn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the window, series pair twice the holding nfet
 xmrn3 rn1 enp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no start while en is low
 xmrn2 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw vdd vss runb w frotx_pwgen_inv wn=0.84 wp=1.68 $ drives the line, both delay chains and the turn-on NAND
-xwb vdd vss w wb frotx_pwgen_inv wn=0.42 wp=0.84 $ drives the turn-off NAND only
+xw vdd vss runb w frotx_pwgen_drv wn=1 wp=2.6 $ drives the turn-on chain, the off chain and the pa_en gate
+xwb vdd vss w wb frotx_pwgen_drv wn=1 wp=2.6 $ drives the restore gate only
 
 * STARVED LINE
-xramp1 vdd vss on6 q1 vbn enb frotx_pwgen_ramp_fall $ starts three quarters down the turn-on chain, which centres the trimmed codes over the corners
+xramp1 vdd vss on1 q1 vbn enb frotx_pwgen_ramp_fall $ starts four stages ahead of pa_en, which centres the trimmed codes over the corners
 xramp2 vdd vss q1 done vbp enp frotx_pwgen_ramp_rise
 
-* TURN-ON AND TURN-OFF DELAYS
-xon1 vdd vss w on1 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4 $ eight stages at L 0.4 put t_on past the splitter's gate-to-output delay
-xon2 vdd vss on1 on2 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xon3 vdd vss on2 on3 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xon4 vdd vss on3 on4 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xon5 vdd vss on4 on5 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xon6 vdd vss on5 on6 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xon7 vdd vss on6 on7 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xon8 vdd vss on7 on8 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.4
-xoff1 vdd vss w off1 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155 $ seven stages hold the restore until the PA units are off, L 0.155 trims it
-xoff2 vdd vss off1 off2 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155
-xoff3 vdd vss off2 off3 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155
-xoff4 vdd vss off3 off4 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155
-xoff5 vdd vss off4 off5 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155
-xoff6 vdd vss off5 off6 frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155
-xoff7 vdd vss off6 offb frotx_pwgen_inv wn=0.42 wp=0.84 l=0.155
+* TURN-ON DELAY
+* t_on must cover the splitter's gate-to-output delay. Each stage is about 100 ps at ss and 57 ps at ff_cold.
+xon1 vdd vss w on1 frotx_pwgen_stage
+xon2 vdd vss on1 on2 frotx_pwgen_stage
+xon3 vdd vss on2 on3 frotx_pwgen_stage
+xon4 vdd vss on3 on4 frotx_pwgen_stage
+xon5 vdd vss on4 on5 frotx_pwgen_stage
+
+* TURN-OFF DELAY
+* Three inverters hold the restore until the PA units have stopped, about 60 ps at ff and 120 ps at ss_cold.
+xoff1 vdd vss w off1 frotx_pwgen_drv wn=0.42 wp=1 $ minimum
+xoff2 vdd vss off1 off2 frotx_pwgen_drv wn=0.84 wp=2 $ twice the load on off1, for 60 ps at ff
+xoff3 vdd vss off2 offb frotx_pwgen_drv wn=0.42 wp=1 $ minimum, a wider one drives the restore gate too fast
 
 * GATES
-* Both come from NAND gates, so the opening and the closing of the window pass through alike gates.
-xnand_en vdd vss w on8 pn frotx_pwgen_nand wn=1.68 wp=1.68 $ twice xnand_pc, for the larger taper of pa_en and pa_enb
-xnand_pc vdd vss wb offb cn frotx_pwgen_nand wn=0.84 wp=0.84 $ series nfets twice a 0.42 um inverter, pfets as the nfets for even edges
+* pa_en falls through the pa_en gate's pfet as w falls, and the restore follows through the restore
+* gate's series nfets as offb rises.
+xnand_en vdd vss w on5 pn frotx_pwgen_nand wn=4 wp=4 $ fan-out about 4 into the split inverter
+xnand_pc vdd vss wb offb cn frotx_pwgen_nand wn=3 wp=3 $ fan-out about 3 into the pass gate and pc inverter
 
 * pa_en AND pa_enb
-xen_a1 vdd vss pn en_a1 frotx_pwgen_inv wn=0.84 wp=2.1 $ taper of three, fan-out about 3.5
-xen_a2 vdd vss en_a1 en_a2 frotx_pwgen_inv wn=2 wp=6
-xen_a3 vdd vss en_a2 pa_en frotx_pwgen_inv wn=7 wp=25 $ drives 67 fF of PA enable gates, 90 fF of the drawn core's wiring and 12 fF of wire
-xen_b1 vdd vss pn en_b1 frotx_pwgen_pass wn=0.84 wp=1.68 $ matches xen_a1, so pa_enb crosses with pa_en
-xen_b2 vdd vss en_b1 en_b2 frotx_pwgen_inv wn=2 wp=6
-xen_b3 vdd vss en_b2 pa_enb frotx_pwgen_inv wn=7 wp=25 $ drives 76 fF of PA enable gates, 90 fF of wiring and 12 fF of wire
-xen_x1 vdd vss en_a2 en_b2 frotx_pwgen_inv wn=0.84 wp=2 $ weak cross-coupling, the pair crosses together
-xen_x2 vdd vss en_b2 en_a2 frotx_pwgen_inv wn=0.84 wp=2
+* Each pair splits through a pass gate against an inverter at a node whose restore edge falls, so that
+* the pass gate's nfet carries it. Through the pfet the pass gate was 15 ps slower at ss_cold than at ff.
+* Every taper is about 3 a stage, pfets three times the nfets at L 0.18 for even edges, sized for
+* 250 fF on pa_en and pa_enb and 150 fF on pc and pd at ss_cold.
+xen_s vdd vss pn x frotx_pwgen_drv wn=4 wp=12 $ split node, fan-out about 3 into both paths
+xen_a1 vdd vss x en_a1 frotx_pwgen_pass wn=3.2 wp=20 $ wide pfet, pa_en's rise keeps up with pa_enb's fall
+xen_a2 vdd vss en_a1 en_a2 frotx_pwgen_drv wn=13 wp=39 $ a third of the output stage
+xen_a3 vdd vss en_a2 pa_en frotx_pwgen_drv wn=39 wp=117 $ 40 to 60 ps edges into 250 fF at ss_cold
+xen_b1 vdd vss x en_b1 frotx_pwgen_drv wn=4.5 wp=13 $ as heavy on x as the pass gate
+xen_b2 vdd vss en_b1 en_b2 frotx_pwgen_drv wn=13 wp=39 $ as xen_a2
+xen_b3 vdd vss en_b2 pa_enb frotx_pwgen_drv wn=39 wp=117 $ as xen_a3
+xen_x1 vdd vss en_a2 en_b2 frotx_pwgen_drv wn=3 wp=9 $ cross-coupling, a quarter of the second stage, the pair crosses together
+xen_x2 vdd vss en_b2 en_a2 frotx_pwgen_drv wn=3 wp=9
 
 * pd AND pc
-xpd1 vdd vss cn pd1 frotx_pwgen_inv wn=0.42 wp=0.84 $ taper of three, fan-out about 3
-xpd2 vdd vss pd1 pd2 frotx_pwgen_inv wn=0.6 wp=1.8
-xpd3 vdd vss pd2 pd frotx_pwgen_inv wn=2 wp=7.2 $ drives the 24 um pre-discharge nfet, 36 fF with its wire
-xpc1 vdd vss cn pc1 frotx_pwgen_pass wn=0.42 wp=0.84 $ matches xpd1
-xpc2 vdd vss pc1 pc2 frotx_pwgen_inv wn=1 wp=3
-xpc3 vdd vss pc2 pc frotx_pwgen_inv wn=3.5 wp=12.5 $ drives the 64 um pre-charge pfet, 67 fF with its wire
-xpc_x1 vdd vss pd2 pc2 frotx_pwgen_inv wn=0.42 wp=1 $ weak cross-coupling, the restore edges cross together
-xpc_x2 vdd vss pc2 pd2 frotx_pwgen_inv wn=0.42 wp=1
+xpd1 vdd vss cn pd1 frotx_pwgen_pass wn=0.9 wp=5 $ nfet sets the restore, pfet the release, each trimmed against xpc1
+xpd2 vdd vss pd1 pd2 frotx_pwgen_drv wn=3.2 wp=9 $ taper of three into the output stage
+xpd3 vdd vss pd2 pd3 frotx_pwgen_drv wn=7.8 wp=23.4
+xpd4 vdd vss pd3 pd frotx_pwgen_drv wn=23.4 wp=70.2 $ 40 to 50 ps edges into 150 fF at ss_cold
+xpc1 vdd vss cn pc1 frotx_pwgen_drv wn=1.6 wp=4.5 $ as heavy on cn as the pass gate
+xpc2 vdd vss pc1 pc2 frotx_pwgen_drv wn=3.2 wp=9
+xpc3 vdd vss pc2 pc3 frotx_pwgen_drv wn=7.8 wp=23.4
+xpc4 vdd vss pc3 pc frotx_pwgen_drv wn=23.4 wp=70.2 $ as xpd4, the two loads may differ by up to 150 fF each
+xpc_x1 vdd vss pd3 pc3 frotx_pwgen_drv wn=2 wp=6 $ cross-coupling, a quarter of the third stage, the restore edges cross together
+xpc_x2 vdd vss pc3 pd3 frotx_pwgen_drv wn=2 wp=6
 
 .ends frotx_pwgen

@@ -1,80 +1,91 @@
 * BPSK phase splitter: inverter path against a delay-matched transmission gate, muxed by bpsk
 
-* small taper unit
+* TAPER UNITS
 .subckt frotx_splitter_small vdd vss a y
-xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ lvt, edges under 90 ps at ss_hot at FO 2.5
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.75 times the nfet, equal edges at ss
+xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ lvt for edges inside the half period at ss_hot
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 4.5 times the nfet, equal rise and fall at ss_cold
 .ends frotx_splitter_small
 
-* large taper unit, four small units
+* The long pfet keeps the sleep leakage of a stage that rests low near 0.4 nA/um at ff_hot.
+.subckt frotx_splitter_long vdd vss a y
+xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as the small unit
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ l 0.18 rests off, 1.25 times wider for the drive of the small unit
+.ends frotx_splitter_long
+
 .subckt frotx_splitter_large vdd vss a y
 xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ four small nfets
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four small pfets
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ four small pfets less 0.4 um, PA input duty at ss_cold against ss_hot
 .ends frotx_splitter_large
 
-* output unit, a large unit with a stronger pull-up
 .subckt frotx_splitter_output vdd vss a y
-xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as the large unit
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ PA input near 50% duty at ss_hot and tt
+xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ six of them pull about 370 fF below 10 % of VDD at ss_hot
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.18 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ l 0.18 rests off, 5 times the nfet
 .ends frotx_splitter_output
 
-* NAND unit, as strong as a small unit
-.subckt frotx_splitter_nand vdd vss a b y
-xmna y a n1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ series pair, twice the small nfet
-xmnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ series pair, twice the small nfet
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the small pfet
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the small pfet
-.ends frotx_splitter_nand
+* MUX AND PATH GATES
+* Half of the mux NAND. Two halves with their inputs swapped put each path once at the top of the
+* stack and once at the bottom, so the mux adds no skew between the paths.
+.subckt frotx_splitter_mux vdd vss a b y
+xmna y a n1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair, light so the pull-up wins back the mux's high time
+xmnb n1 b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ mux rests low, so l 0.18
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ mux rests low, so l 0.18
+.ends frotx_splitter_mux
 
-* static gates for the selects
-.subckt frotx_splitter_inv vdd vss a y
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt against sleep leakage
-.ends frotx_splitter_inv
-
-.subckt frotx_splitter_nor vdd vss a b y
-xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xmpa p1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, hvt against sleep leakage
-xmpb y b p1 vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, hvt against sleep leakage
-.ends frotx_splitter_nor
+* Path NAND with the gate and the polarity select in its own stack, so that pc reaches the RF path
+* through two inverters only. The RF input sits at the top of the stack.
+.subckt frotx_splitter_pick vdd vss rf sel gate y
+xmnr y rf n1 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ three in series, each three times the small nfet
+xmns n1 sel n2 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ three in series
+xmng n2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ three in series
+xmpr y rf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ FO about 2 into both mux halves
+xmps y sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, holds the idle path high
+xmpg y gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores the rest state within 0.3 ns of pc falling at ss_cold
+.ends frotx_splitter_pick
 
 .subckt frotx_splitter vdd vss in bpsk gate out
 
-* SELECTS, one path on while gate is high
-xgateb vdd vss gate gateb frotx_splitter_inv
-xbpskb vdd vss bpsk bpskb frotx_splitter_inv
-xsela vdd vss bpskb gateb sela frotx_splitter_nor
-xselb vdd vss bpsk gateb selb frotx_splitter_nor
+* GATE AND POLARITY
+* gateb switches well below VDD/2 on pc's slow rise, which takes 0.3 to 0.45 ns from the PA core's pre-charge net.
+xmg1n gateb gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt and wide, low threshold at ss_cold
+xmg1p gateb gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on at rest, lets pc's fall stop the paths promptly
+xmg2n gated gateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pc's fall is not timed
+xmg2p gated gateb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 12 fF of NAND3 inputs, l 0.18 because gated rests low
+xmbn bpskb bpsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xmbp bpskb bpsk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt against sleep leakage
 
 * INVERTING PATH
-xmni inv in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ rise and fall delays matched to the gate path, tt to ss_hot
-xmpi inv in vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ FO 1.5 into one NAND input
+xmni inv in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall delay matched to the gate path at ss_hot
+xmpi inv in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ rise delay matched to the gate path at ss_cold and tt
 
 * TRANSMISSION-GATE PATH, always on
-xmnt thru vdd in vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about the inverter's delay into one NAND input
-xmpt thru vss in vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.75 times the nfet, equal rise and fall
+xmnt thru vdd in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the DCO's fall; sized with the pfet for the DCO's own edges at tt
+xmpt thru vss in vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ passes the DCO's rise; a stronger pfet gave the PA input 58 % duty and na, nb 24 % at tt
 
 * PHASE MUX AND GATING, bpsk high takes the inverting path
-* Both selects are low while gate is low, so mux rests low and out with it.
-xnanda vdd vss inv sela pick_a frotx_splitter_nand
-xnandb vdd vss thru selb pick_b frotx_splitter_nand
-xnandm1 vdd vss pick_a pick_b mux frotx_splitter_nand
-xnandm2 vdd vss pick_a pick_b mux frotx_splitter_nand
+* Both path NANDs are high while gate is low, so mux rests low and out with it.
+xpicka vdd vss inv bpsk gated pick_a frotx_splitter_pick
+xpickb vdd vss thru bpskb gated pick_b frotx_splitter_pick
+xmux1 vdd vss pick_a pick_b mux frotx_splitter_mux
+xmux2 vdd vss pick_b pick_a mux frotx_splitter_mux
 
-* TAPER, FO 2 to 2.5 a stage, and 3 into about 320 fF of PA input and wire
-* At FO 3 the edges at ss took 90 ps or more of the 143 ps half period, and every stage then shrank
-* the shorter phase until the output stopped. Only the last stage, with no stage after it, has FO 3.
+* TAPER, FO about 2 a stage into about 370 fF of PA input and wire
+* At FO 3 or more the edges at ss take most of the 143 ps half period and each stage shortens the
+* shorter phase further. mux, drv2 and out rest low and use l 0.18 pfets, and each of them sits next
+* to a stage of the opposite parity whose pull-up is scaled alike, so their duty errors cancel in pairs.
 xd1a vdd vss mux drv1 frotx_splitter_small
 xd1b vdd vss mux drv1 frotx_splitter_small
-xd2a vdd vss drv1 drv2 frotx_splitter_small
-xd2b vdd vss drv1 drv2 frotx_splitter_small
-xd2c vdd vss drv1 drv2 frotx_splitter_small
-xd2d vdd vss drv1 drv2 frotx_splitter_small
-xd2e vdd vss drv1 drv2 frotx_splitter_small
+xd1c vdd vss mux drv1 frotx_splitter_small
+xd2a vdd vss drv1 drv2 frotx_splitter_long
+xd2b vdd vss drv1 drv2 frotx_splitter_long
+xd2c vdd vss drv1 drv2 frotx_splitter_long
+xd2d vdd vss drv1 drv2 frotx_splitter_long
+xd2e vdd vss drv1 drv2 frotx_splitter_long
+xd2f vdd vss drv1 drv2 frotx_splitter_long
 xd3a vdd vss drv2 drv3 frotx_splitter_large
 xd3b vdd vss drv2 drv3 frotx_splitter_large
 xd3c vdd vss drv2 drv3 frotx_splitter_large
+xd3d vdd vss drv2 drv3 frotx_splitter_large
 xd4a vdd vss drv3 out frotx_splitter_output
 xd4b vdd vss drv3 out frotx_splitter_output
 xd4c vdd vss drv3 out frotx_splitter_output

@@ -29,16 +29,38 @@ codes spread to 24 to 33 at tt and 40 to 56 at ss_cold, so one ss_cold die needs
 ## Code steps uneven under mismatch (open)
 Over 16 seeds at tt (tt_mm section, extracted PA core, trim in the same run, RF held still) the step
 between the two codes around 2.00 ns reached 117 ps, against about 30 ps on the matched die. Seed 11
-gives 2.063 ns at code 23 and 1.946 ns at code 24, so its trimmed window misses 2.00 ns by 54 ps,
-outside the 40 ps allowed. The other 15 seeds trim to 1.975 to 2.015 ns. A mirror unit (lvt nfet
-0.42/0.5 at about 0.4 uA) varies by 20% (one sigma) in a 40-device DC run with the tt_mm section, so
-a major carry of the binary code (8 units against 7, or 32 against 31) can move the current by several
-steps.
+gave 2.063 ns at code 23 and 1.946 ns at code 24, so its trimmed window missed 2.00 ns by 54 ps,
+outside the 40 ps allowed. A mirror unit (lvt nfet 0.42/0.5 at about 0.4 uA) varied by 20 % (one
+sigma) in a 40-device DC run with the tt_mm section, so a major carry of the binary code (32 units
+against 31) moved the current by several steps.
 
-The planned fix, not yet built, is a unit of 0.42/2.0 (7% in the same DC run, four times the gate
-area) and the three upper code bits decoded into seven equal segments, so that the worst carry is 8
-units against 7. The kick capacitors must then be scaled for about four times the gate load on nref,
-and the reference current checked for the 57 mV higher vgs.
+We tried two changes together.
+- The unit as an lvt nfet of 0.84/1.0, four times the gate area at the same W/L, so its vgs and the
+  code's transfer stay where they were.
+- The upper three code bits driving seven equal segments of eight units through a thermometer
+  decoder, so the worst carry is 8 units against 7.
+
+An operating-point run of the bias alone over all 64 codes, with the pwgen's starving nfet as its
+load and seeds 1 to 16 of the tt_mm section, gave these differential nonlinearities (in steps).
+
+| design | worst DNL over 16 seeds | seed 11 |
+|---|---|---|
+| 0.42/0.5 units, binary (kept) | not run on every seed | +1.84 at code 32 |
+| 0.84/1.0 units, seven segments | -1.14 to +0.81 | +0.46 |
+
+The reference node then carried four times the gate capacitance, with a kick capacitor four times
+larger (140 fF). The wake bench gave 3.8 ns (ff_hot) to 6.7 ns (ss_cold) for vbn and vbp to settle
+within 1 %, against 3.4 to 4.5 ns before. Smaller and larger kicks (110 to 200 fF) were worse at one
+of ss_cold and ff_hot, because the tail is set by the reference node's capacitance over the diode's
+transconductance.
+
+The slower reference broke the trim search. The search changes the code 5 ns after each trig edge and
+reads the window that the next edge fires 1 ns later. At ff_cold the probe at code 16 read 2.068 ns
+while the same code gave about 1.94 ns once settled, and the trimmed windows came out at 1.941 to
+1.948 ns, outside 2.00 +/- 0.04 ns (pulse bench, one run at ff_cold). The binary bias with the small
+units, run the same way, trimmed to 2.015 ns. We kept the binary bias. The segmented DAC needs a
+trim search that lets the bias settle for a few ns after each code change, which costs bias-trim time
+in the burst bench, where the whole search runs in one transient at a 4 ps step.
 
 ## Binary weights drawn as widths did not scale
 At one gate voltage in moderate inversion a 1 um device carried about 30% less current per um than a

@@ -68,11 +68,18 @@ Three effects add, and the enable device sets only the first.
   swings 0.25 to 1.4 V), so that column is partly a limit of the testbench.
 
 ## Fix
-The enable pfet is a standard-vt device, w 3.6 and l 0.18, drawn in the same place, so the input
-capacitance and the layout are otherwise unchanged. This does not close the row. Two changes outside
+The enable pfet is a standard-vt device, w 3.6 and l 0.18. It now sits between the input pfet and
+the PA node (see the note on RF at the antenna outside the window), and the input capacitance is
+unchanged. This does not close the row. Two changes outside
 the unit's sizing are needed.
 - A pull-up that tracks the pull-down over temperature, or a duty trim that the microcontroller sets
   at its corner as it sets the DCO code (for example a few pull-up-only slices on their own code).
 - Faster settling of na - nb. Either pa_en is driven harder and its load cut (one enable gate a unit
   bit), or na and nb are shorted by a switch between release and enable, which moves them to the
   same level with no net charge into out because CA and CB match.
+
+## Equaliser between na and nb
+A transmission gate between na and nb, closed between the release and pa_en, was tried and left out
+because it could not settle the split within t_on at ss_cold (see the note on PA units that keep
+driving after pa_en falls). The split at the start of each window is therefore still open, and so is
+the pull-up against pull-down balance over temperature.

@@ -34,6 +34,14 @@ A select made of a NAND2 and an inverter with an L 0.18 pfet brought sela up 93 
 118 ps at ss_cold. It was not kept because it shifted the path balance at ss_cold (see the note on the
 ss corners).
 
+Path NANDs of three inputs, with pc reaching them through two inverters (an lvt nfet of 1.5 um in the
+first, so that it switches early on pc's slow rise), brought the bpsk 1 figure at ss_cold from 790 to
+540-760 ps and at ss_hot from 1120 to 830-880 ps. At ss_cold the same netlist read 540 ps in a
+hand-built copy of the deck and 764 ps under signoff, while its skew and duty agreed within 0.1 ps and
+0.1 %. The cause was not run down. A first pulse near 90 % of VDD that counts in one run and not in the
+other would explain it, so the figure should be read with about one DCO period of doubt. The chain was not kept (see the third round in
+the note on the ss corners).
+
 ## Next
 Until the chain is reworked, the pwgen's t_on must cover the worst figure above plus half a DCO
 period, which is about 1.42 ns at ss_hot.

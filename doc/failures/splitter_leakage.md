@@ -36,6 +36,10 @@ costs 17 to 22 % of its drive and cuts its leakage by 40 to 300 times.
 - Pfets at L 0.18 in every stage of the chain, for equal imbalance in every stage, gave 55 to 64 %
   at the PA input at ss_cold and tt and 29 ps of skew.
 
+- Pfets at l 0.18 in the three stages that rest low, inside a chain rebalanced for them (see the
+  third round in the note on the ss corners). The sleep current came to 0.38 uA at ff_hot and the
+  matched duty held at every corner, but the chain failed under mismatch at ss_hot.
+
 None of these was kept. The netlist still has the first design, and the fix waits on the chain's
 duty sensitivity at ss (see the note on the ss corners).
 

@@ -67,3 +67,63 @@ The path NANDs and the mux need edges well inside the half period at ss_cold bef
 above can be made. The fix in view is stronger path NANDs with lvt nfets and a mux whose idle pfets do
 not load its output, then a taper with equal pull-up to pull-down ratios in every stage, so that a
 change of pfet length or strength moves every stage alike and cancels in pairs.
+
+## Third round: a rebalanced chain that holds matched but not under mismatch
+We rebuilt the chain for sleep current and gate latency, and the netlist stays as it was because
+the new chain failed under mismatch. The candidate had these changes:
+- path NANDs of three inputs (RF at the top, bpsk, and pc through two inverters at the bottom), in
+  place of the inverter and NOR selects, so pc reaches the RF path in two small stages;
+- a mux of two NAND halves with their inputs swapped;
+- l 0.18 pfets in every stage that rests low (mux, second taper stage, last stage), with the pfet
+  to nfet ratio of every taper stage raised to 4.5 to 5 at l 0.15 and 5.6 to 6.3 at l 0.18, since every
+  stage of the earlier chain lost 6 to 8 % of high time at ss_cold;
+- an inverter of 2.0/5.2 um and a transmission gate of 1.2/5.3 um, sized for equal delays at ss_cold,
+  ss_hot and tt.
+
+Matched, in the splitter bench with the extracted PA core, it gave these figures (the ff_cold row comes
+from the same chain with a 1.8/5.0 um inverter).
+
+| corner | drive duty bpsk 1 / 0 (%) | skew (ps) | gate latency bpsk 1 / 0 (ps) | sleep current (uA) |
+|---|---|---|---|---|
+| ss_cold | 45.1 / 47.8 | 7.3 | 764 / 908 | 0.18 |
+| ss_hot | 49.4 / 50.8 | 4.7 | 827 / 1255 | 0.27 |
+| tt | 48.2 / 55.9 | 8.1 | 508 / 651 | 0.17 |
+| ff_cold | 50.1 / 56.0 | 3.4 | 479 / 333 | 0.12 |
+| ff_hot | 51.2 / 58.1 | 4.2 | 513 / 366 | 0.38 |
+
+With 8 mismatch seeds the skew spread from 3.3 to 13.4 ps at tt and 1.7 to 19.3 ps at ss_cold, where
+one seed lost full swing. At ss_hot all 8 seeds lost the PA input: with bpsk high it did not toggle,
+and with bpsk low it stayed between 0.9 and 1.8 V. The chain of the second round loses 3 of 8 seeds at
+ss_hot. Energy rose from 21.2 to 26.4 pJ a pulse at tt.
+
+In the pulse bench with this chain, tt gave 773 mVpp and 17.1 dB. At ss_cold the four windows of one
+polarity carried only common-mode steps, the swing read 229 mV and no window came to rest, so no band
+rejection was printed. The same two runs with the second round's chain gave 683 mVpp and 13.3 dB at
+tt, and 342 mV at ss_cold with no window at rest. The larger inverter and transmission gate load the DCO's output buffer, which
+is sized for about 25 fF. In the splitter bench the input of one ss_hot seed then swung only between
+0.15 and 1.65 V.
+
+The tuning runs show the cause. A change of 10 to 15 % in the nfets of all taper stages, or of 10 % in
+the inverter's pfet, moved the PA input at ss_hot from 50 % to a PA input that no longer swings. A
+difference of 4 % in duty between the two paths at the mux came out as 10 % at the PA input. So the
+chain has a duty gain of about 2.5 at ss, and mismatch of a few percent in one stage is enough to stop
+it. We read both the skew spread and the ss_hot failures as the result of this gain rather than of the
+size of the input devices.
+
+## Next
+A sizing change alone will not make this chain robust at ss. The gain must come down, either with
+stages whose edges take well under half of the 143 ps half period (FO nearer 1.5, with a cost in
+energy and latency), or with a duty-cycle restorer ahead of the last stage.
+
+## Third round as kept
+We kept the third round's chain for its sleep current (0.38 uA at ff_hot against 4.96 uA), with the
+transmission gate resized for the DCO's own output. With the ring itself driving the splitter at its
+trimmed code (scratch deck, DCO, splitter and schematic PA core, pc and pa_en held high), the PA
+input's duty at tt was 44.3 % through the inverter and 58.3 % through the transmission gate, and na
+and nb settled at 52.9 % and 24.3 % of VDD. The splitter bench's DCO-like input had shown only 48.1
+and 55.9 %. A pfet of 2.5 um and an nfet of 2 um in the transmission gate (5.3 and 1.2 um before)
+brought the pulse bench at tt from 12.4 to 16.6 dB, with every window between 16.6 and 19.3 dB.
+
+The same scratch deck shows the chain failing at ss with the ring as its source, whichever gate
+sizes: the PA input averaged 31.7 % at ss_cold and did not toggle at ss_hot. The rows at ss stay open
+on this chain, after the three rounds recorded here.

@@ -1,4 +1,4 @@
-# Windows that do not come to rest (open)
+# Windows that do not come to rest
 
 ## What we saw
 Once t_on covered the splitter's gate-to-output delay, the step at the start of each window went
@@ -19,3 +19,11 @@ the note on the release skew).
 ## Next
 Bring the PA node duty into its row and turn the PA units off at pa_en's fall, then look at the
 tails again at every trigger phase.
+
+## Outcome
+Two causes were found and fixed. The PA units coupled the running PA input onto na and nb while they
+were off, before each window and until the splitter's gate closed after the restore (see the note on
+RF at the antenna outside the window), and the PA nodes settled far from mid-rail in the windows of
+one polarity, so the restore moved a large net charge (see the third round in the note on the ss
+corners). The pulse bench now brings all eight windows to rest at tt, ff_cold and ff_hot. At ss_cold
+and ss_hot no window comes to rest, because the splitter does not drive the PA input there.
