@@ -181,10 +181,9 @@ from the waveforms, R13 to R18 from the netlists and benches.
        by 1.1 dB.
      - high
      - Largest step 4 ps inside the windows and in the DCO trim.
-     - ``make step-check``: the tt pulse bench at 4 ps and at 2 ps, recorded in the README. Not
-       met on the run recorded there (commit 0b3036a): six of eight windows did not come to rest
-       at either step, and one of the two that rested moved by 2.3 dB. It has not been run again
-       since the windows came to rest at tt.
+     - ``make step-check``: the tt pulse bench at 4 ps and at 2 ps, recorded in the README. On
+       commit 04207ff every window came to rest at both steps, and the worst rejection moved
+       from 16.52 to 16.45 dB.
    * - R17
      - The swing row took the whole record's peak to peak, edge steps included, so a dead DCO
        could pass it.

@@ -42,67 +42,69 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 
 Figures come from the schematic of every block with the floorplan's wire loads, except the PA
 core, which is simulated as extracted from its layout (Magic, capacitance only). No figure comes
-from a model yet. The runs are a whole sign-off run of commit 0b3036a on a clean clone (`.ci/run`,
-SIGNOFF OPEN) and, for the burst rows, `signoff sim signoff/frotx.toml burst` at the five corners on
-commit adb7751, whose only change is the burst bench's polarity reference. Each corner's DCO and
-bias codes were trimmed by the bench at that corner, inside the run that it measures. Rows that
-miss are in `signoff/pending` with their reasons.
+from a model yet. Unless a note says otherwise, each figure comes from `signoff sim
+signoff/frotx.toml BENCH --corner CORNER` on the netlists of commit 04207ff, one run a corner and
+bench, with the budget rows over their 8 seeds and the mismatch bench over its 16. Each corner's DCO
+and bias codes were trimmed by the bench at that corner, inside the run that it measures. Rows that
+miss are in `signoff/pending` with their reasons. The CI run on the same commit (see CI below) gave
+the same band rejection at tt, ff_cold and ff_hot and the same worst case of every row.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| bias settling after bias_en (ns) | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
-| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.04 | 1.34 | 1.34 | 0.80 | 0.87 |
+| bias settling after bias_en (ns) | <= 8.01 | 3.88 * | 3.44 | 5.69 * | 2.39 * | 4.45 |
+| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.04 * | 1.35 | 1.34 * | 0.80 * | 0.87 |
 | lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.87 | 2.71 |
-| highest DCO frequency (GHz) | >= 3.60 | 5.25 | 3.92 | 3.91 | 6.85 | 6.50 |
-| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.2 | 10.4 | 10.8 | 12.7 | 12.2 |
-| swing into the antenna, all units on (mV) | >= 400 | 803 | 338 | 180 | 1035 | 980 |
-| band rejection, worst of 8 windows (dB) | >= 15 | not measured | not measured | not measured | 17.6 | 22.0 |
-| windows that come to rest, of 8 | 8 | 2 | 0 | 0 | 8 | 8 |
-| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-2.003 | 1.987-1.996 | 1.992-1.997 | 1.976-1.981 | 2.000-2.005 |
-| pulses of a four-pulse burst | 4 | 4 | 0 | 0 | 4 | 4 |
-| energy per pulse, burst with wake (pJ) | <= 100 | 71.3 | | | | |
-| idle current after a burst (uA) | <= 5 | 0.15 | 0.11 | 0.19 | 0.10 | 6.18 |
-| idle current, every drive unit selected (uA) | <= 5 | 0.02 | 0.00 | 0.06 | 0.01 | 6.10 |
-| extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
+| highest DCO frequency (GHz) | >= 3.60 | 5.27 | 3.93 | 3.91 | 6.87 | 6.52 |
+| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.3 | 10.5 | 10.8 | 12.8 | 12.2 |
+| swing into the antenna, all units on (mV) | >= 400 | 711 | 322 | 166 | 951 | 875 |
+| band rejection, worst of 8 windows (dB) | >= 15 | 16.5 | not measured | not measured | 15.7 | 17.8 |
+| windows that come to rest, of 8 | 8 | 8 | 0 | 0 | 8 | 8 |
+| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.999-1.999 | 1.992-1.992 | 2.007-2.008 | 2.014-2.014 | 2.003-2.003 |
+| pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
+| energy per pulse, burst with wake (pJ) | <= 100 | 76.3 | | | | |
+| idle current after a burst (uA) | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 1.49 |
+| idle current, every drive unit selected (uA) | <= 5 | 0.02 * | 0.00 | 0.06 * | 0.01 * | 1.46 |
+| extra windows on wake, sleep and re-wake | 0 | 0 * | 0 | 0 * | 0 * | 0 |
 | the same with the line started opposite to trig | 0 | | 0 | | | 0 |
-| PA node duty, na and nb (% of VDD) | 47-53 | 29.6-50.5 | 17.6-65.3 | 27.7-78.3 | 31.0-38.7 | 37.4-46.9 |
-| splitter skew, 8 seeds (ps) | <= 10 | 4.1-8.9 | 4.2-19.9 | 7.6-21.9 | 1.2-4.6 | 0.5-4.0 |
-| release skew over the seeds run (ps) | <= 10 | 145-390 | | | 59-297 | |
-| capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.001-0.03 | 0.001-0.03 | 0.001-0.03 | 0.001-0.03 | 0.001-0.03 |
-| trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 46 | 7, 44, 42 | 1, 49, 16 | 1, 31, 19 |
+| PA node duty, na and nb, matched (% of VDD) | 47-53 | 28.2-65.9 | no swing | no swing | 29.7-34.6 | 35.5-46.9 |
+| splitter skew, 8 seeds (ps) | <= 10 | 2.9-14.4 | no swing | no swing | 1.5-4.6 | 1.9-6.5 |
+| release skew, 8 seeds (ps) | <= 10 | 87-129 | 152-191 | 138-173 | 93-123 | 39-115 |
+| capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.05 | | | | |
+| mismatch loss, 16 seeds at tt (dB) | <= 4 | -0.98 to 1.59 on 15 seeds | | | | |
+| trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 49, 15 | 1, 31, 19 |
 
-"Not measured" means that some window did not come to rest within 1.7 ns of pa_en's fall, so the
-band-PSD measurement refuses its record. At tt the two windows that rest give 23.1 and 25.2 dB
-(`doc/failures/window_tail.md`). The release skew at tt is from `signoff sim ... release --samples
-2` on this commit's release deck, and at ff_cold from the 8 seeds of the sign-off run. That run's
-deck stopped before the last restore once t_on had grown, and 32 of its 40 runs gave no figure. The mismatch row (16 seeds at tt) has no figure, because every
-sample or its matched die has a window that does not come to rest. Over the 16 seeds the
-trimmed windows lay between 1.979 and 2.041 ns.
+Figures marked * come from the whole sign-off run of commit 0b3036a, before the splitter,
+pulse-width generator and PA core of this commit; the wake bench was run again here at ss_cold and
+ff_hot only. The tt pulse
+figures are from `make step-check` at a largest step of 4 ps. "Not measured" means that no window came
+to rest within 1.7 ns of pa_en's fall, because the splitter does not drive the PA input at ss
+(`doc/failures/ss_corners.md`). At ss the splitter bench's PA input never reaches 90 % of VDD, so the
+splitter rows have no figure there. The capacitor mismatch was run at tt only here. In the mismatch
+bench sample 5 aborted in its windows transient (timestep too small at a splitter node), and the other
+15 samples trimmed to 1.986 to 2.023 ns, each against a matched die of 16.5 dB.
 
-The idle current by block at ff_hot, 50 to 100 ns after a burst (`make idle-table` on commit 0b3036a),
-against the architecture's budget:
+The idle current by block, 50 to 100 ns after a burst (`make idle-table` on commit 04207ff), against
+the architecture's budget:
 
-| block | uA | budget (uA) |
-|---|---|---|
-| PA core (extracted) | 1.01 | 1.5 |
-| DCO | 0.21 | 0.8 |
-| splitter | 4.89 | 0.7 |
-| pwgen | 0.06 | 0.4 |
-| bias | 0.01 | 0.2 |
-| total | 6.18 | 5.0 |
+| block | ff_hot (uA) | tt (uA) | budget at ff_hot (uA) |
+|---|---|---|---|
+| PA core | 0.97 | 0.04 | 1.5 |
+| DCO | 0.21 | 0.01 | 0.8 |
+| splitter | 0.20 | 0.00 | 0.7 |
+| pwgen | 0.11 | 0.00 | 0.4 |
+| bias | 0.01 | 0.01 | 0.2 |
+| total | 1.50 | 0.06 | 5.0 |
 
-`make sweeps` at tt, on the DCO and splitter netlists of commit 0b3036a, simulated all 512 DCO codes: 2.217 to 5.254 GHz, a largest
-step of 12.2 MHz in the band, and 3494.1 MHz at drv 3, cap 41. `make step-check` at tt (commit 0b3036a) ran
-the pulse bench at a largest step of 4 ps and of 2 ps. Six of the eight windows did not come to rest in
-either run, so the worst-case rejection has no figure. The two that rest moved from 25.23 to
-25.54 dB and from 23.09 to 25.38 dB, the second outside the 0.3 dB that the step was chosen for.
-`make crossings` on commit e5e55f9 (sf and fs, 1.71 and 1.89 V, -40 and 85 C) is in `doc/crossings.md`:
-band rejection is measured at one of the eight points (20.4 dB), and the release skew misses at all
-eight.
+`make step-check` at tt (commit 04207ff) ran the pulse bench at a largest step of 4 ps and of 2 ps.
+The worst rejection moved from 16.52 to 16.45 dB, inside the 0.3 dB that the step was chosen for.
+`make sweeps` at tt, on the DCO and splitter netlists of commit 0b3036a, simulated all 512 DCO codes:
+2.217 to 5.254 GHz, a largest step of 12.2 MHz in the band, and 3494.1 MHz at drv 3, cap 41.
+`make crossings` last ran on commit e5e55f9 (sf and fs, 1.71 and 1.89 V, -40 and 85 C), whose results
+are in `doc/crossings.md`; it has not been run on these netlists.
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
-The plot is written by `scripts/plot_burst.py` from the tt run of the burst bench on commit adb7751 (`make tt`
+The plot is written by `scripts/plot_burst.py` from the tt run of the burst bench on commit 04207ff (`make tt`
 writes the same plot to `build/plots/burst_tt.png`).
 
 ## Use
@@ -123,6 +125,7 @@ Longer runs stay outside CI, each at `CORNER=tt` or another corner where it take
 | `make crossings` | the pulse and release benches at sf and fs, 1.71 and 1.89 V, -40 and 85 C, into `doc/crossings.md` |
 | `make step-check` | the tt pulse bench at a 4 ps and a 2 ps largest step |
 | `make idle-table` | each block's supply current after a burst, at ff_hot and tt |
+| `make layout-png` | the PA core's layout plot, `doc/pa_core_layout.png` (`scripts/render_layout.py`) |
 
 The project needs, on PATH: ngspice 45 with its d_cosim code model and the Icarus interface
 (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 PDK under
@@ -182,12 +185,13 @@ benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 
 | `frotx/` | measurement code: band PSD, pulses, windows, skews, DCO tables |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `scripts/` | generators of the committed plots and of `doc/crossings.md` |
+| `doc/` | design review table, notes on design failures, plots |
 
 ## CI
 
-`.ci/run` took 3755 s of wall time on an 8-core machine for commit 0b3036a on a clean clone
-(pytest, the layout, then the whole sign-off run of both configurations), while four other
-simulations shared the machine. It used 391 CPU-minutes. frotx ended SIGNOFF OPEN and frotx_pa_core
-SIGNOFF PASS. That is over the 30 minutes that CI aims at: a mismatch sample takes about 10 minutes,
+`.ci/run` took 3187 s of wall time on an 8-core machine for commit 04207ff on a clean clone, with an
+empty HOME (pytest, the layout, then the whole sign-off run of both configurations). It used 371
+CPU-minutes. frotx ended SIGNOFF OPEN, with every failing item on the pending list, and frotx_pa_core
+SIGNOFF PASS. That is over the 30 minutes that CI aims at. A mismatch sample takes 7 to 10 minutes,
 because it trims and fires two dies, and the burst about 10 minutes.
