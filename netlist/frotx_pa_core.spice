@@ -3,7 +3,7 @@
 
 * tri-state inverter slice of one unit weight
 .subckt frotx_pa_unit vdd vss in en enb y
-xmpi p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the nfet for a 50% duty at na and nb
+xmpi p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the nfet, aimed at a 50% duty at na and nb
 xmpe y enb p1 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ at y, so a unit that is off isolates y from in and stops as soon as it turns off; l 0.18 cuts its off current 20 times, about 0.25 uA for PA-B at ff_hot
 xmne y en n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at y, as the enable pfet
 xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 kohm a stack at ss for one weight, 200 ohm for 30

@@ -55,8 +55,8 @@ xmbn bpskb bpsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmbp bpskb bpsk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt against sleep leakage
 
 * INVERTING PATH
-xmni inv in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall delay matched to the gate path at ss_hot
-xmpi inv in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ rise delay matched to the gate path at ss_cold and tt
+xmni inv in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall delay set against the gate path at ss_hot, before the gate was resized for tt
+xmpi inv in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ rise delay set against the gate path at ss_cold, before the gate was resized for tt
 
 * TRANSMISSION-GATE PATH, always on
 xmnt thru vdd in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the DCO's fall; sized with the pfet for the DCO's own edges at tt

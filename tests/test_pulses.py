@@ -96,3 +96,14 @@ def test_window_that_does_not_come_to_rest_is_not_a_pulse():
     found, windows = pulses.count(time, value, [1, 0, 1, 0])
     assert found == 3
     assert not windows[-1]["good"] and np.isnan(windows[-1]["frequency"])
+
+
+def test_release_step_ahead_of_the_rf_stays_in_the_record():
+    time, value = train([1, -1, 1, -1])
+    for k in range(4):
+        release = 8e-9 * (k + 0.5) - 0.7e-9
+        after = time >= release
+        value = value + 0.01 * np.exp(-(time - release) / 1e-9) * after
+    found, windows = pulses.count(time, value, [1, 0, 1, 0])
+    assert found == 4
+    assert all(abs(window["frequency"] - F0) < 20e6 for window in windows)

@@ -51,7 +51,9 @@ schematic, which is the step at the release.
 | smallest swing at the antenna | 683 mV | 815 mV |
 | largest hump after the restore | 200 mV | 180 mV |
 
-The band rejection row still misses. The residue is now a slow hump with no RF on it. It peaks
-about 0.2 ns after the restore and is largest in the four windows of one bpsk polarity, so it is
+These runs came before the splitter's transmission gate was resized for the ring's own edges (see the
+third round in the note on the ss corners), which took the worst window at tt to 16.5 dB. In them the
+residue was a slow hump with no RF on it. It peaked
+about 0.2 ns after the restore and was largest in the four windows of one bpsk polarity, so it is
 the net step that the restore moves into the antenna, which is covered in the note on the windows
 that do not come to rest.
