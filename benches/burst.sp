@@ -18,11 +18,12 @@ frotx burst bench: the co-simulated sequencer wakes the transmitter, fires four 
 
 * STIMULUS TIMES
 * One transient holds the trim searches and then the burst, because Icarus runs once in an ngspice
-* process and a reset would start it again. The DCO trim runs from 0 to 24 ns, the bias trim from
-* 24 to 74 ns with a trig edge every 6 ns, and start_tx comes half a clock before the clock edge at
-* 82.13 ns. The control section changes the code sources between the searches' steps.
+* process and a reset would start it again. The DCO trim runs from 0 to 24 ns and the bias trim
+* beside it from 0.5 to 50 ns, with a trig edge every 6 ns from 4.5 to 46.5 ns. start_tx comes half
+* a clock before the clock edge at 58.09 ns. The control section changes the code sources between
+* the searches' steps.
 .param period=8.013n edge=50p
-.param t_dco_off=24n t_bias_on=24n t_bias_off=74n t_trig=28n t_start=78.1n
+.param t_dco_off=24n t_bias_on=0.5n t_bias_off=50n t_trig=4.5n t_start=54.061n
 
 * SUPPLY
 vsup vdd 0 {vdd}
@@ -68,7 +69,10 @@ set wr_vecnames
 let trim_mhz = 0
 let trim_wanted = 1
 let split_bias = 0
-let trim_stop = 232e-9
+let trim_toggle = 4.5e-9
+let trim_toggle_last = 46.5e-9
+* The record ends about 102 ns after busy falls, because the idle current is still decaying there.
+let trim_stop = 207.961e-9
 .endc
 
 .include trim.ctl

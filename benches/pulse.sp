@@ -69,14 +69,14 @@ let max_step = 4e-12
 let passes = 1
 let trim_wanted = 1
 let split_bias = 1
-let trim_stop = 74e-9
+let trim_stop = 52e-9
 set record = pulse.dat
 let matched = 0
 
-* TRIM STIMULUS: the DCO from 50 ps, the bias from 24 ns, a trig edge every 6 ns from 28 ns
+* TRIM STIMULUS: the DCO from 50 ps with the bias asleep, trig edges 6 ns apart for the bias search
 alterparam t_dco = 50e-12
-alterparam t_bias = 24e-9
-alterparam t_first = 28e-9
+alterparam t_bias = 1
+alterparam t_first = 1
 alterparam t_bpsk = 1
 alterparam spacing = 6e-9
 alterparam quarter = 0
@@ -97,8 +97,8 @@ alterparam mc_mm_switch = 0
 set record = pulse_matched.dat
 let matched = 1
 alterparam t_dco = 50e-12
-alterparam t_bias = 24e-9
-alterparam t_first = 28e-9
+alterparam t_bias = 1
+alterparam t_first = 1
 alterparam t_bpsk = 1
 alterparam spacing = 6e-9
 alterparam quarter = 0

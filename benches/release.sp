@@ -75,7 +75,10 @@ cw_pd pd vss 12f
 cw_rf rf_drv vss 16f
 cw_out out vss 20f
 
-.option klu
+* With the extracted core the operating point at sf, -40 C and 1.71 V failed gmin and source
+* stepping, and the transient operating point ran for 18 CPU-minutes. Without the core it converged.
+* 1 Tohm from every node to ground lets source stepping find it.
+.option klu rshunt=1e12
 .save v(trig) v(pa_en) v(pa_enb) v(pc) v(pd) v(xpa.na) v(xpa.nb) v(vbn) v(vbp) v(rf_drv)
 
 .control

@@ -59,6 +59,7 @@ xpa vdd vss rf_drv pa_en pa_enb pc pd vdd vdd vdd vdd vdd vdd vdd vdd pad frotx_
 cw_pad pad vss 20f
 xantenna pad vss frotx_antenna
 
+.option klu
 .tran 1p {finish} 0 2p
 
 .save v(in) v(rf_drv) v(pa_en) v(bpsk) v(pc) v(xpa.na) v(xpa.nb) i(vsplit)

@@ -7,11 +7,13 @@
 if trim_wanted > 0
 
   * bias_en, dco_en 4 ns later, the first toggle 4 ns after that. bpsk changes halfway between the
-  * fourth window's restore and the fifth window's release.
+  * fourth window's restore and the fifth window's release. Its edge lies 2 ps off the grid of 4 ps
+  * (and 2 ps) steps that follows the fourth toggle's edge, because a source breakpoint 1e-17 s past
+  * a step collapsed the step and aborted one mismatch sample.
   let max_step = v(step_limit)[0]
   let quarter = 0.25 / f_dco
   let t_first = 8.5e-9
-  let t_bpsk = t_first + 3 * spacing + 3 * quarter + 6.3e-9
+  let t_bpsk = t_first + 3 * spacing + 3 * quarter + 6.302e-9
   let stop = t_first + 7 * spacing + 3 * quarter + 7e-9
   alterparam drv_count = $&drv
   alterparam cap_code = $&cap

@@ -105,11 +105,12 @@ the shortest run that shows each.
      - Cancellation relies on the balance of nfets and pfets, and no skewed process corner is
        run, so an sf or fs die could lose the 15 dB while every row passes.
      - high
-     - Held. The pulse bench at sf and at fs, 1.80 V and 27 C, gave 19.7 and 19.6 dB of worst
-       band rejection (scratch configuration, one run each). The duty cycle at the PA input
-       depends on the nfet to pfet ratio, and the ss_cold run shows the same mechanism.
-     - sf and fs at the supply and temperature extremes are not run yet: listed as
-       ``crossings`` in ``signoff/pending``.
+     - None yet. At 1.80 V and 27 C an earlier circuit gave 19.7 and 19.6 dB at sf and fs
+       (scratch configuration, one run each). The present circuit misses at three points at
+       1.71 V, where the drive path is weakest, as at the ss corners.
+     - ``make crossings`` at sf and fs, 1.71 V and 1.89 V, -40 C and 85 C (``doc/crossings.md``).
+       Band rejection misses at three of the eight points, all at 1.71 V, so the case is still
+       open and listed as ``crossings`` in ``signoff/pending``.
    * - S3
      - No row checks that the trimmed window is 2 ns, so a corner where the bias cannot reach
        2.00 ns could still pass every row.

@@ -83,3 +83,105 @@ A transmission gate between na and nb, closed between the release and pa_en, was
 because it could not settle the split within t_on at ss_cold (see the note on PA units that keep
 driving after pa_en falls). The split at the start of each window is therefore still open, and so is
 the pull-up against pull-down balance over temperature.
+
+# An equaliser inside the window removes the split but costs band rejection
+
+## What we saw
+We put a transmission gate between na and nb that conducts only while pa_en is high: an nfet on
+pa_en (five fingers of 4 um at l 0.15) and a pfet on pa_enb (eight fingers of 4 um at l 0.18). Both
+PAs run in phase, so the gate carries only the difference of the two nodes, and the charge that it
+moves between CA and CB cancels at out. It was drawn in a band between the upper unit row and the
+capacitor array, placed so that the na and nb lines have the same length. The core stayed clean in
+DRC and LVS, and the capacitor mismatch read 0.005 to 0.037 % over 8 seeds at tt and ff_hot.
+
+In the splitter bench the split in the second half of the window fell from up to 0.8 V to below
+0.1 V at tt, ff_cold and ff_hot. The row still misses at every corner, because both nodes now sit at
+their common mean, which is low. The table gives the nominal run (na and nb, first and second
+window) and the range over 8 seeds with the gate, in % of VDD.
+
+| corner | as committed | with the gate | with the gate, 8 seeds |
+|---|---|---|---|
+| tt | 55.4 and 28.2, 65.9 and 34.3 | 37.0 and 36.9, 46.7 and 46.0 | 31.6 to 54.0 |
+| ff_cold | 34.6 and 31.1, 33.8 and 29.7 | 30.5 and 30.6, 29.2 and 29.3 | 27.4 to 33.5 |
+| ff_hot | 45.1 and 35.5, 46.9 and 36.1 | 37.2 and 37.3, 38.8 and 39.0 | 34.6 to 42.2 |
+
+At ss_cold and ss_hot the bench still gives no figure, because the splitter does not swing the PA
+input in the second window. In the first window at ss_hot the split in the second half fell from
+1.10 V to 0.35 V. That run had the gate's devices added to the extracted core, and the bench's
+buf_4 takes about 1 ns to raise pa_en there.
+
+The pulse bench (extracted core, 4 ps step) lost band rejection at every corner where it has a
+figure, and band_rejection misses at ff_cold with the gate.
+
+| corner | worst band rejection, as committed | with the gate | swing, as committed | with the gate |
+|---|---|---|---|---|
+| tt | 16.5 dB | 15.1 dB | 711 mV | 731 mV |
+| ff_cold | 15.7 dB | 14.0 dB | 951 mV | 941 mV |
+| ff_hot | 17.8 dB | 16.5 dB | 875 mV | 875 mV |
+
+Every window stayed at 1.998 to 2.015 ns and came to rest. We also ran variants at tt on the drawn
+core's extraction, with the gate's widths edited or with its gates driven from four inverters at
+l 0.5 and a NAND with pa_en, so that the gate closes later but still opens with pa_en's fall.
+
+| variant at tt | worst band rejection | swing |
+|---|---|---|
+| half width (10 and 16 um) | 15.7 dB | 746 mV |
+| quarter width (5 and 8 um) | 16.2 dB | 750 mV |
+| closed 0.28 ns after pa_en | 16.0 dB | 733 mV |
+| closed 0.49 ns after pa_en | 16.5 dB | 732 mV |
+| closed 0.83 ns after pa_en | 15.8 dB | 723 mV |
+
+The 0.49 ns version gave 15.2 dB at ff_cold and 17.3 dB at ff_hot, 0.5 dB under the committed core.
+In the splitter bench it left 0.75 to 0.82 V of split in the second half at tt, where the bench's
+slow pa_en delays the gate further.
+
+The drawn gate adds 27 fF to pa_en (264 fF) and 41 fF to pa_enb (252 fF), measured at tt with a ramp
+on one port and the others at their window levels. Its pfet is at l 0.18 because a 40 um pfet at
+l 0.15 leaks 1.4 uA at ff_hot with vdd across it, against 5 nA at l 0.18. In the idle bench at
+ff_hot the PA core drew 0.976 uA after a burst with the gate and 0.971 uA without it, and the wake
+bench read 1.47 uA with every drive unit selected. The release skew with the gate was 76 to 118 ps
+at tt and 37 to 112 ps at ff_hot over 8 seeds, in the range of the committed core.
+
+We then looked at the mean itself, with the gate in place, by narrowing the enable nfet of every
+unit. The splitter bench figures are nominal runs (na and nb in both windows). The 1.0 and 0.6 um
+rows are drawn and extracted, and the others are the extracted core with the widths edited.
+
+| enable nfet | tt | ff_cold | ff_hot | pulse bench at tt |
+|---|---|---|---|---|
+| 1.0 um, as committed | 36.9 to 46.7 | 29.2 to 30.6 | 37.2 to 39.0 | 15.1 dB, 731 mV |
+| 0.8 um | not run | not run | not run | 14.3 dB, 672 mV |
+| 0.7 um | 43.9 to 56.1 | 34.8 to 35.8 | 44.2 to 46.6 | not run |
+| 0.6 um | 48.0 to 59.4 | 37.7 to 39.0 | 48.0 to 50.3 | 12.2 dB, 592 mV |
+| 0.5 um | 52.6 to 65.3 | 43.6 to 44.3 | 53.9 to 56.7 | not run |
+
+A 1 um enable nfet at l 0.3 gave 36.4 to 37.6 % at ff_cold against 48.9 to 51.5 % at ff_hot, and a
+0.5 um lvt one 37.7 to 38.6 % against 47.0 to 49.4 %, so neither tracks temperature better. An lvt
+enable pfet (6 um at l 0.35) raised every corner and left ff_cold 8 points under ff_hot. An lvt
+input pfet (5 um at l 0.35) loaded the PA input so much that the splitter no longer drove it at tt
+and ff_hot.
+
+## Cause
+- Only the mean of na and nb reaches the antenna, since the split cancels through the matched
+  capacitors. With the nodes apart, PA-A works near vdd and mostly pulls down while PA-B works near
+  vss and mostly pulls up, and the mean of the pair stayed nearer mid-rail (41.8 and 50.1 % at tt)
+  than the single node that the gate makes (37.0 and 46.4 %). The row reads each node on its own,
+  so it counts the split, which the antenna does not see.
+- With the nodes tied, the antenna sees the full RF from the first period, and in the first half
+  period all 60 units pull the one node the same way. Averaged over one RF period, the mean of the
+  two nodes moved by up to 0.19 V in the first 0.8 ns of the tt windows, against 0.09 V without the
+  gate, where the split pair starts softly. The gate closed 0.49 ns late kept it at 0.08 V, which is
+  why the narrow and delayed gates lose less.
+- The mean of a single node settles where the units' average pull-up and pull-down currents
+  balance. Near mid-rail both stacks are close to saturation, so that point moves far for a small
+  change in either. The splitter's two bpsk paths give 49.2 and 44.9 % drive duty at tt, and the
+  node mean moves by 9 points between them. ff_cold reads 7 to 9 points under ff_hot, although its
+  lower drive duty alone would raise it. A narrower enable nfet raises every corner by about the
+  same amount, and its weaker pull-down costs swing and rejection in the pulse bench.
+
+## Fix
+None landed. The core is unchanged, because the gate makes band_rejection miss at ff_cold and the
+row would still miss by 18 points there. These remain open:
+- The row could be held on the mean of na and nb, which is what reaches the antenna.
+- A pull-up that tracks the pull-down over temperature, or a duty trim set with the DCO code.
+- The two splitter paths must give the same duty at the PA input, because the PA node multiplies a
+  duty difference by about 2.
