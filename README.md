@@ -42,46 +42,42 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 
 Figures come from the schematic of every block with the floorplan's wire loads, except the PA
 core, which is simulated as extracted from its layout (Magic, capacitance only). No figure comes
-from a model yet. Unless a note says otherwise, each figure comes from `signoff sim
-signoff/frotx.toml BENCH --corner CORNER` on the netlists of commit 04207ff, one run a corner and
-bench, with the budget rows over their 8 seeds and the mismatch bench over its 16. Each corner's DCO
-and bias codes were trimmed by the bench at that corner, inside the run that it measures. Rows that
-miss are in `signoff/pending` with their reasons. The CI run on the same commit (see CI below) gave
-the same band rejection at tt, ff_cold and ff_hot and the same worst case of every row.
+from a model yet. Every figure in the table comes from the `.ci/run` of commit 3788c99 on a clean
+clone (`signoff run signoff/frotx.toml`), one run a corner and bench, with the budget rows over
+their 8 seeds and the mismatch bench over its 16. Each corner's DCO and bias codes were trimmed by
+the bench at that corner, inside the run that it measures. Rows that miss are in `signoff/pending`
+with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| bias settling after bias_en (ns) | <= 8.01 | 3.88 * | 3.44 | 5.69 * | 2.39 * | 4.45 |
-| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.04 * | 1.35 | 1.34 * | 0.80 * | 0.87 |
+| bias settling after bias_en (ns) | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
+| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.05 | 1.35 | 1.35 | 0.81 | 0.87 |
 | lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.87 | 2.71 |
 | highest DCO frequency (GHz) | >= 3.60 | 5.27 | 3.93 | 3.91 | 6.87 | 6.52 |
 | fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.3 | 10.5 | 10.8 | 12.8 | 12.2 |
 | swing into the antenna, all units on (mV) | >= 400 | 711 | 322 | 166 | 951 | 875 |
 | band rejection, worst of 8 windows (dB) | >= 15 | 16.5 | not measured | not measured | 15.7 | 17.8 |
 | windows that come to rest, of 8 | 8 | 8 | 0 | 0 | 8 | 8 |
-| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.999-1.999 | 1.992-1.992 | 2.007-2.008 | 2.014-2.014 | 2.003-2.003 |
+| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.992-1.992 | 2.007-2.008 | 2.014-2.014 | 2.003-2.003 |
 | pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
-| energy per pulse, burst with wake (pJ) | <= 100 | 76.3 | | | | |
+| energy per pulse, burst with wake (pJ) | <= 100 | 76.2 | | | | |
 | idle current after a burst (uA) | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 1.49 |
-| idle current, every drive unit selected (uA) | <= 5 | 0.02 * | 0.00 | 0.06 * | 0.01 * | 1.46 |
-| extra windows on wake, sleep and re-wake | 0 | 0 * | 0 | 0 * | 0 * | 0 |
+| idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 1.46 |
+| extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
 | the same with the line started opposite to trig | 0 | | 0 | | | 0 |
-| PA node duty, na and nb, matched (% of VDD) | 47-53 | 28.2-65.9 | no swing | no swing | 29.7-34.6 | 35.5-46.9 |
+| PA node duty, na and nb, 8 seeds (% of VDD) | 47-53 | 25.1-71.3 | no swing | no swing | 28.2-37.8 | 33.4-50.8 |
 | splitter skew, 8 seeds (ps) | <= 10 | 2.9-14.4 | no swing | no swing | 1.5-4.6 | 1.9-6.5 |
-| release skew, 8 seeds (ps) | <= 10 | 87-129 | 152-191 | 138-173 | 93-123 | 39-115 |
-| capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.05 | | | | |
-| mismatch loss, 16 seeds at tt (dB) | <= 4 | -0.98 to 1.59 on 15 seeds | | | | |
+| release skew, 8 seeds (ps) | <= 10 | 87-129 | 152-191 | 138-172 | 93-123 | 39-115 |
+| capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.054 | 0.003-0.053 | 0.003-0.053 | 0.003-0.054 | 0.003-0.054 |
+| mismatch loss, 16 seeds at tt (dB) | <= 4 | -0.98 to 1.59 | | | | |
+| trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.023 | | | | |
 | trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 49, 15 | 1, 31, 19 |
 
-Figures marked * come from the whole sign-off run of commit 0b3036a, before the splitter,
-pulse-width generator and PA core of this commit; the wake bench was run again here at ss_cold and
-ff_hot only. The tt pulse
-figures are from `make step-check` at a largest step of 4 ps. "Not measured" means that no window came
-to rest within 1.7 ns of pa_en's fall, because the splitter does not drive the PA input at ss
-(`doc/failures/ss_corners.md`). At ss the splitter bench's PA input never reaches 90 % of VDD, so the
-splitter rows have no figure there. The capacitor mismatch was run at tt only here. In the mismatch
-bench sample 5 aborted in its windows transient (timestep too small at a splitter node), and the other
-15 samples trimmed to 1.986 to 2.023 ns, each against a matched die of 16.5 dB.
+"Not measured" means that no window came to rest within 1.7 ns of pa_en's fall, because the splitter
+does not drive the PA input at ss (`doc/failures/ss_corners.md`). At ss the splitter bench's PA input
+never reaches 90 % of VDD, so the splitter rows have no figure there. The PA node duty of the nominal
+die reads 28.2-65.9 % at tt, 29.7-34.6 % at ff_cold and 35.5-46.9 % at ff_hot. Every mismatch
+sample's rejection is held against its matched die, which reads 16.5 dB as the tt pulse run does.
 
 The idle current by block, 50 to 100 ns after a burst (`make idle-table` on commit 04207ff), against
 the architecture's budget:
@@ -99,8 +95,10 @@ the architecture's budget:
 The worst rejection moved from 16.52 to 16.45 dB, inside the 0.3 dB that the step was chosen for.
 `make sweeps` at tt, on the DCO and splitter netlists of commit 0b3036a, simulated all 512 DCO codes:
 2.217 to 5.254 GHz, a largest step of 12.2 MHz in the band, and 3494.1 MHz at drv 3, cap 41.
-`make crossings` last ran on commit e5e55f9 (sf and fs, 1.71 and 1.89 V, -40 and 85 C), whose results
-are in `doc/crossings.md`; it has not been run on these netlists.
+`make crossings` on commit 3788c99 (sf and fs, 1.71 and 1.89 V, -40 and 85 C) wrote
+`doc/crossings.md`. Band rejection met 15 dB at five of the eight points and missed at three, all at
+1.71 V (13.96 dB at sf and -40 C, 12.79 dB at fs and 85 C, and at sf and 85 C the second bpsk
+polarity's windows did not come to rest). The release skew missed at all eight, as at the corners.
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
@@ -190,8 +188,9 @@ benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 
 
 ## CI
 
-`.ci/run` took 3187 s of wall time on an 8-core machine for commit 04207ff on a clean clone, with an
-empty HOME (pytest, the layout, then the whole sign-off run of both configurations). It used 371
+`.ci/run` took 1318 s of wall time on an 8-core machine for commit 3788c99 on a clean clone, with an
+empty HOME (pytest, the layout, then the whole sign-off run of both configurations). It used 151
 CPU-minutes. frotx ended SIGNOFF OPEN, with every failing item on the pending list, and frotx_pa_core
-SIGNOFF PASS. That is over the 30 minutes that CI aims at. A mismatch sample takes 7 to 10 minutes,
-because it trims and fires two dies, and the burst about 10 minutes.
+SIGNOFF PASS. That is inside the 30 minutes that CI aims at, although some benches are still over
+their own budgets. A mismatch sample took 236 to 292 s of wall time under CI's load, because it
+trims and fires two dies, and a burst 232 to 258 s (`doc/failures/bench_cpu.md`).
