@@ -60,7 +60,7 @@ cw_pad pad vss 20f
 xantenna pad vss frotx_antenna
 
 .option klu
-.tran 1p {finish} 0 2p
+.tran 1p {finish} 0 4p
 
 .save v(in) v(rf_drv) v(pa_en) v(bpsk) v(pc) v(xpa.na) v(xpa.nb) i(vsplit)
 

@@ -23,7 +23,9 @@ segments of 1.6 ns each.
 - The cap search starts from the kept level's reading at cap code 32 and places its next probes by
   the secant of 1/f, then reads again a code whose reading followed a step of more than two codes.
   It found the same codes at tt, ff_hot and on mismatch seed 1 in 6 segments instead of 9 or 10.
-- The splitter deck uses KLU, as the other decks do.
+- The splitter deck uses KLU, as the other decks do, and a largest step of 4 ps in place of 2 ps.
+  Over 8 seeds at the five corners the skew moved by at most 0.08 ps and the PA node duty by at most
+  0.05 points, and a run took 7 to 15 s with eight at once.
 
 We also tried these and dropped them.
 - `.option bypass=1` cut the pulse deck by about 20 %, but moved the per-window rejection by up to
@@ -35,3 +37,6 @@ We also tried these and dropped them.
 
 The windows transient (86 s a die) is untouched, so a mismatch sample, which fires two dies, stays
 above its 3 minutes.
+
+The whole `.ci/run` of commit 3788c99 on a clean clone then took 1318 s and 151 CPU-minutes, inside
+CI's 30 minutes. Under CI's load a mismatch sample still took 236 to 292 s and a burst 232 to 258 s.
