@@ -193,4 +193,7 @@ empty HOME (pytest, the layout, then the whole sign-off run of both configuratio
 CPU-minutes. frotx ended SIGNOFF OPEN, with every failing item on the pending list, and frotx_pa_core
 SIGNOFF PASS. That is inside the 30 minutes that CI aims at, although some benches are still over
 their own budgets. A mismatch sample took 236 to 292 s of wall time under CI's load, because it
-trims and fires two dies, and a burst 232 to 258 s (`doc/failures/bench_cpu.md`).
+trims and fires two dies, and a burst 232 to 258 s (`doc/failures/bench_cpu.md`). A second
+clean-clone run, of commit 3c48bd8, which moved the splitter bench to a 4 ps step, took 1399 s and
+168 CPU-minutes with the same figures and verdicts. Under its load a mismatch sample took 255 to
+380 s, a burst 278 to 346 s and a splitter run 7 to 20 s.
