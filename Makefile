@@ -2,9 +2,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
+.PHONY: all sequencer model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
 
-all: sequencer
+all: sequencer model
 
 # SEQUENCER for d_cosim
 sequencer: build/rtl/frotx_seq.vvp
@@ -12,6 +12,14 @@ sequencer: build/rtl/frotx_seq.vvp
 build/rtl/frotx_seq.vvp: rtl/frotx_seq_cosim.sv rtl/frotx_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# VERILOG-A MODEL for OpenVAF
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # PA CORE LAYOUT
 layout: build/layout/frotx_pa_core.gds
@@ -37,7 +45,7 @@ test: pytest signoff
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-signoff: sequencer layout
+signoff: sequencer model layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LONG RUNS, outside CI
@@ -45,6 +53,13 @@ CORNER ?= tt
 JOBS ?= 4
 sweeps:
 	signoff sim benches/extra.toml dco_sweep --corner $(CORNER)
+
+# The model's capacitor-mismatch sweep and long PRBS burst at each corner, written to doc/
+MODEL_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+.PHONY: model-sweeps
+model-sweeps: sequencer model layout
+	-signoff sim benches/extra.toml model_sweeps --corner $(MODEL_CORNERS) --out build/signoff/model_sweeps -j $(JOBS)
+	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py build/signoff/model_sweeps $(MODEL_CORNERS)
 
 # A miss makes signoff sim exit 1; the table that follows lists every point, misses included.
 crossings: sequencer
@@ -60,6 +75,18 @@ step-check:
 
 pwgen-check:
 	signoff sim benches/extra.toml pwgen_check --corner $(CORNER)
+
+# DATASHEET CURVES
+.PHONY: dco-curves pulse-curve
+# Each corner of the full sweep takes about half an hour of one core.
+DCO_CORNERS ?= tt,ss_cold,ff_cold
+dco-curves:
+	signoff sim benches/extra.toml dco_sweep --corner $(DCO_CORNERS) --out build/signoff/dco_curves -j 2
+	PYTHONPATH=. $(PYTHON) scripts/plot_dco.py build/signoff/dco_curves doc/dco_tuning.png $(DCO_CORNERS)
+
+pulse-curve: layout
+	signoff sim signoff/frotx.toml pulse --corner tt --out build/signoff/pulse_curve
+	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/signoff/pulse_curve/spec/pulse/tt doc/pulse_tt.png tt
 
 clean:
 	rm -rf build

@@ -54,7 +54,8 @@ xbuf_dco dco_src vss vss vdd vdd dco_en sky130_fd_sc_hd__buf_4
 xbuf_tgl tgl_src vss vss vdd vdd pulse_tgl sky130_fd_sc_hd__buf_4
 xbuf_bpsk bpsk_src vss vss vdd vdd bpsk sky130_fd_sc_hd__buf_4
 
-.save v(step_limit) v(vdd) v(pad) v(bpsk) v(pulse_tgl) v(mismatch) v(xtx.rf) v(xtx.pa_en) v(xtx.pc)
+.save v(step_limit) v(vdd) v(pad) v(bpsk) v(pulse_tgl) v(mismatch) v(xtx.rf) v(xtx.pa_en) v(xtx.pc) v(xtx.pd)
++ v(xtx.xpa.na) v(xtx.xpa.nb)
 
 .control
 set wr_singlescale

@@ -30,7 +30,7 @@ if trim_wanted > 0
     let passes = 2
   end
   let trim_mhz = f_dco / 1e6
-  wrdata $record v(pad) v(xtx.pa_en) v(xtx.pc) v(bpsk) v(pulse_tgl)
+  wrdata $record v(pad) v(xtx.pa_en) v(xtx.pc) v(bpsk) v(pulse_tgl) v(xtx.pd) v(xtx.xpa.na) v(xtx.xpa.nb)
   if matched > 0
     echo "matched_trim_drv = $&drv"
     echo "matched_trim_cap = $&cap"

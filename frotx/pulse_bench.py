@@ -37,21 +37,32 @@ def bpsk_changes_while_released(time, bpsk, pc, level):
     return sum(1 for change in changes if any(start <= change <= end for start, end in released))
 
 
-def figures(wave, vdd):
-    """Figures of the eight windows of WAVE (time, v(pad), v(xtx.pa_en), v(xtx.pc), v(bpsk))."""
-    time, pad = wave["time"], wave["v(pad)"]
-    half = vdd / 2
-    opened = measure.windows(time, wave["v(xtx.pa_en)"], half)
+def spans(wave, vdd):
+    """pa_en's (start, end) of each of the eight windows, and the (first, last) time of its record."""
+    time = wave["time"]
+    opened = measure.windows(time, wave["v(xtx.pa_en)"], vdd / 2)
     if len(opened) != WINDOWS:
         raise measure.MeasurementError(f"pa_en opened {len(opened)} windows, {WINDOWS} fired")
     following = [start for start, _ in opened[1:]] + [time[-1] + BEFORE]
-    rejections, swings, mains, unrested = [], [], [], []
+    result = []
     for index, ((start, end), after) in enumerate(zip(opened, following)):
         stop = min(end + REST, after - BEFORE)
         if stop < end + REST or stop > time[-1]:
             raise measure.MeasurementError(f"window {index} has {(min(stop, time[-1]) - end) * 1e9:.2f} ns "
                                            f"to come to rest, {REST * 1e9:.1f} ns needed")
-        cut, value = pulses.record(time, pad, start - BEFORE, stop)
+        result.append(((start, end), (start - BEFORE, stop)))
+    return result
+
+
+def figures(wave, vdd):
+    """Figures of the eight windows of WAVE (time, v(pad), v(xtx.pa_en), v(xtx.pc), v(bpsk))."""
+    time, pad = wave["time"], wave["v(pad)"]
+    half = vdd / 2
+    windowed = spans(wave, vdd)
+    opened = [window for window, _ in windowed]
+    rejections, swings, mains, unrested = [], [], [], []
+    for index, ((start, _), (first, last)) in enumerate(windowed):
+        cut, value = pulses.record(time, pad, first, last)
         try:
             rejections.append(psd.band_rejection(cut, value))
             mains.append(psd.main_frequency(cut, value))

@@ -112,3 +112,18 @@ def test_figures_need_eight_windows():
     wave["v(xtx.pa_en)"][wave["time"] > 30e-9] = 0
     with pytest.raises(measure.MeasurementError):
         pulse_bench.figures(wave, VDD)
+
+
+def test_spans_open_ahead_of_pa_en_and_give_each_window_its_rest():
+    wave = eight_windows([2e-9] * 8)
+    spans = pulse_bench.spans(wave, VDD)
+    assert len(spans) == 8
+    for (start, end), (first, last) in spans:
+        assert first == pytest.approx(start - pulse_bench.BEFORE)
+        assert last == pytest.approx(end + pulse_bench.REST)
+
+
+def test_spans_refuse_a_window_without_its_rest():
+    wave = eight_windows([2e-9] * 8, spacing=4e-9)
+    with pytest.raises(measure.MeasurementError):
+        pulse_bench.spans(wave, VDD)
