@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
+.PHONY: all sequencer seq-tb flow model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
 
 all: sequencer model
 
@@ -20,6 +20,14 @@ model: $(MODELS)
 build/model/%.osdi: model/%.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# SEQUENCER BENCH AND RESET TEST
+seq-tb:
+	tb/run.sh
+
+# SEQUENCER FLOW, with its timing and leakage
+flow:
+	flow/run.sh
 
 # PA CORE LAYOUT
 layout: build/layout/frotx_pa_core.gds

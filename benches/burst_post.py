@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from frotx import measure, prbs, pulse_bench, pulses  # noqa: E402
+from frotx import leakage, measure, prbs, pulse_bench, pulses  # noqa: E402
 
 N_PULSES = 4
 IDLE = 100e-9
@@ -50,9 +50,18 @@ try:
 except measure.MeasurementError as error:
     sys.exit(f"burst.dat: {error}")
 
+# SEQUENCER LEAKAGE, which d_cosim leaves out of the supply
+try:
+    gates = leakage.synthesize(folder)
+    sequencer = leakage.measure(gates, os.environ["SIGNOFF_CORNER"], folder / "leakage.log")
+except measure.MeasurementError as error:
+    sys.exit(f"sequencer leakage: {error}")
+
 print("pulses =", found)
 print("windows =", len(windows))
 print("triggers =", triggers.size)
 print("bpsk_errors =", sum(level != bit for level, bit in zip(levels, bits)))
 print(f"pulse_energy_pj = {energy / N_PULSES * 1e12:.4g}")
-print(f"idle_ua = {idle * 1e6:.4g}")
+print(f"seq_leak_ua = {sequencer:.4g}")
+print(f"idle_blocks_ua = {idle * 1e6:.4g}")
+print(f"idle_ua = {idle * 1e6 + sequencer:.4g}")

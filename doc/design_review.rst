@@ -46,7 +46,9 @@ row gives the fix, or says that the case is still open and listed in ``signoff/p
      - high
      - bpsk is registered on the falling edge, and the seed 7'h55 starts 1 0 1 0.
      - ``burst`` bench checks every pulse's polarity against the PRBS (burst_job rows) and bpsk
-       against the reference PRBS (project row bpsk_follows_prbs); ``tests/test_prbs.py``.
+       against the reference PRBS (project row bpsk_follows_prbs); ``tests/test_prbs.py``;
+       ``seq_tb`` bench, cycle by cycle against its reference model (row logic_bench), with the
+       planted fault ``prbs_tap_slip``.
    * - R6
      - A window of common-mode steps from a dead DCO gave 0.3-0.6 Vpp and counted as a pulse.
      - high
@@ -71,7 +73,9 @@ row gives the fix, or says that the case is still open and listed in ``signoff/p
        against PA-B drive mismatch does move the rejection.
      - medium
      - The splitter row stays; PA path mismatch lives in the reserve of the mismatch budget.
-     - ``mismatch`` bench (row mismatch_loss); ``splitter`` bench (row budget_splitter).
+     - ``mismatch`` bench (row mismatch_loss); ``splitter`` bench (row budget_splitter);
+       ``make model-sweeps``, the model's rejection against capacitor mismatch
+       (``doc/model_sweeps.md``).
    * - R10
      - A full DCO sweep, 32 pulse runs for mismatch and faults on long rows came to about
        400 CPU-minutes.
@@ -100,7 +104,10 @@ the shortest run that shows each.
      - The interface now requires the user to stop clk while busy is low and to restart it
        before start_tx. The sequencer's own current in that state must come from the flow's
        power report and be added to idle_ua.
-     - Not built yet: listed as ``sequencer_idle`` in ``signoff/pending``.
+     - ``burst`` bench: idle_ua adds seq_leak_ua, the sequencer's leakage with no activity from
+       OpenSTA on a yosys mapping of the RTL at the corner's Liberty (row idle). ``flow`` bench:
+       seq_leak_ua of the routed design at ff_100C_1v95. The routed figure, 0.688 uA, is over
+       the budget's 0.4 uA share and listed as ``sequencer_leak_budget`` in ``signoff/pending``.
    * - S2
      - Cancellation relies on the balance of nfets and pfets, and no skewed process corner is
        run, so an sf or fs die could lose the 15 dB while every row passes.
