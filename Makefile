@@ -66,8 +66,9 @@ sweeps:
 MODEL_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 .PHONY: model-sweeps
 model-sweeps: sequencer model layout
+	$(eval MODEL_TREE := $(shell git describe --always --dirty))
 	-signoff sim benches/extra.toml model_sweeps --corner $(MODEL_CORNERS) --out build/signoff/model_sweeps -j $(JOBS)
-	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py build/signoff/model_sweeps $(MODEL_CORNERS)
+	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py build/signoff/model_sweeps $(MODEL_CORNERS) "commit $(MODEL_TREE)"
 
 # A miss makes signoff sim exit 1; the table that follows lists every point, misses included.
 crossings: sequencer

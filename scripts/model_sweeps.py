@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,11 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SWEEP = (0, 1, 2, 3, 4, 5, 6, 8, 10)
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-out, corners = Path(sys.argv[1]), sys.argv[2].split(",")
-commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "benches", "netlist", "layout", "frotx"],
-                       cwd=ROOT, capture_output=True, text=True).stdout.strip()
-tree = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+# The tree is named by the caller as it stood when the runs started (git describe --always --dirty).
+out, corners, tree = Path(sys.argv[1]), sys.argv[2].split(","), sys.argv[3]
 
 results, failures = {}, {}
 for corner in corners:
@@ -55,7 +51,10 @@ for corner in corners:
     lines.append(f"| {corner} | {cell('transistor_rej_db')} | {cell('model_rej_db')} | {cell('rej_err_db')} | "
                  + " | ".join(cell(f"sweep_m{m}_rej_db") for m in SWEEP) + f" | {cell('long_burst_rej_db')} |")
 lines += ["", "The sweeps' rejection is the worst of the pulse bench's eight windows. A dash is a figure that the run",
-          "did not give, because a record did not come to rest or the run failed."]
+          "did not give, because a record did not come to rest or the run failed. The mismatch is swept with CA",
+          "larger than CB only. The long burst's rejection compares the peak lines of its spectrum in 0.1 MHz",
+          "bins, where the common-mode steps, which bpsk does not turn, add up at multiples of 124.8 MHz. A line",
+          "grows against the spread RF with the record's length, so this figure depends on the bin width."]
 if failures:
     lines += ["", "Runs that did not finish:", ""]
     lines += [f"- {corner}: {reason}" for corner, reason in failures.items()]
