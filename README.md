@@ -41,8 +41,8 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 ## Results
 
 Figures come from the schematic of every block with the floorplan's wire loads, except the PA
-core, which is simulated as extracted from its layout (Magic, capacitance only). No figure comes
-from a model yet. Every figure in the table comes from the `.ci/run` of commit 3788c99 on a clean
+core, which is simulated as extracted from its layout (Magic, capacitance only). The figures of the
+model and of the sequencer are in their own tables below. Every figure in the table comes from the `.ci/run` of commit 3788c99 on a clean
 clone (`signoff run signoff/frotx.toml`), one run a corner and bench, with the budget rows over
 their 8 seeds and the mismatch bench over its 16. Each corner's DCO and bias codes were trimmed by
 the bench at that corner, inside the run that it measures. Rows that miss are in `signoff/pending`
@@ -91,6 +91,10 @@ the architecture's budget:
 | bias | 0.01 | 0.01 | 0.2 |
 | total | 1.50 | 0.06 | 5.0 |
 
+The sequencer is not in this table because d_cosim has no supply. Its leakage with the clock stopped
+comes from OpenSTA (0.497 uA at ff_hot for the burst bench's own mapping, 0.688 uA as routed) against
+its 0.4 uA share, and the burst bench adds it to idle_ua.
+
 `make step-check` at tt (commit 04207ff) ran the pulse bench at a largest step of 4 ps and of 2 ps.
 The worst rejection moved from 16.52 to 16.45 dB, inside the 0.3 dB that the step was chosen for.
 `make sweeps` at tt, on the DCO and splitter netlists of commit 0b3036a, simulated all 512 DCO codes:
@@ -99,6 +103,30 @@ The worst rejection moved from 16.52 to 16.45 dB, inside the 0.3 dB that the ste
 `doc/crossings.md`. Band rejection met 15 dB at five of the eight points and missed at three, all at
 1.71 V (13.96 dB at sf and -40 C, 12.79 dB at fs and 85 C, and at sf and 85 C the second bpsk
 polarity's windows did not come to rest). The release skew missed at all eight, as at the corners.
+
+### Model and sequencer
+
+The Verilog-A model (`model/`, for OpenVAF) is fitted at each corner by the model bench from its own
+block runs and compared with a transistor pulse of its own at the same codes
+(`doc/datasheet.md`). The figures below come from `make model-sweeps` on the tree committed as
+4279d4c, which ran the model bench at all five corners (`doc/model_sweeps.md`).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| band rejection, transistors, worst of 8 (dB) | | 16.5 | not measured | not measured | 15.7 | 17.8 |
+| band rejection, model, worst of 8 (dB) | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
+| model against transistors (dB) | <= 3 | 1.11 | not measured | not measured | 0.25 | 0.07 |
+| model swing at 30, 15 and 6 unit weights, model/PA core block run (mV) | | 682/722, 423/381, 198/161 | 566/504, 347/261, 159/112 | 554/462, 333/247, 149/110 | 818/971, 532/571, 265/240 | 784/877, 498/511, 238/217 |
+
+At ss neither the transistor pulse nor the model's windows come to rest within 1.7 ns of pa_en's fall.
+The sequencer's figures come from `signoff sim signoff/frotx.toml seq_tb` and `flow` on the tree of
+commit 9840e1f: the testbench ran 20,000 cycles against its reference model with 0 failures, the
+reset test found 0 unknown outputs, and the routed sequencer (sky130hd) has 0 route violations,
+setup slack of 0.228 ns and hold slack of 0.163 ns at the slow views (ss, 1.60 V) and 1.444 and
+0.272 ns at the fast views (ff, 1.95 V), with a 5 % derate. Its leakage with the clock stopped is
+0.688 uA at ff_100C_1v95 as routed, over its 0.4 uA share of the idle budget
+(`sequencer_leak_budget` in `signoff/pending`). The burst bench adds the leakage of its own mapping
+of the RTL, 0.497 uA at ff_hot, to idle_ua, which then reads 1.99 uA.
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
@@ -119,6 +147,11 @@ Longer runs stay outside CI, each at `CORNER=tt` or another corner where it take
 | command | what it runs |
 |---|---|
 | `make sweeps` | all 512 DCO codes with the splitter load |
+| `make model-sweeps` | the model bench at each corner, then the model's capacitor-mismatch sweep and a 1016-pulse PRBS burst, into `doc/model_sweeps.md`, `doc/model_mismatch.png` and `doc/model_burst.png` |
+| `make dco-curves` | all 512 DCO codes at tt, ss_cold and ff_cold, plotted into `doc/dco_tuning.png` |
+| `make pulse-curve` | the tt pulse bench, its worst window and spectrum plotted into `doc/pulse_tt.png` |
+| `make seq-tb` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow (sky130hd), its slacks at the slow and fast views with a 5 % derate, and its leakage |
 | `make pwgen-check` | the bias and pulse-width generator: t_on, T, t_off, skews, idle current, wake windows |
 | `make crossings` | the pulse and release benches at sf and fs, 1.71 and 1.89 V, -40 and 85 C, into `doc/crossings.md` |
 | `make step-check` | the tt pulse bench at a 4 ps and a 2 ps largest step |
@@ -126,7 +159,8 @@ Longer runs stay outside CI, each at `CORNER=tt` or another corner where it take
 | `make layout-png` | the PA core's layout plot, `doc/pa_core_layout.png` (`scripts/render_layout.py`) |
 
 The project needs, on PATH: ngspice 45 with its d_cosim code model and the Icarus interface
-(`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 PDK under
+(`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenSTA and
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 PDK under
 `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and the sign-off tool `signoff`.
 Python packages are in `requirements.txt`. `.ci/run` installs what is missing and runs `make test`.
 
@@ -179,11 +213,14 @@ benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 
 | `netlist/` | one hand-written subcircuit a file, with its unit subcircuits |
 | `layout/` | the PA core in Magic Tcl, from the kit's device generators |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `tb/` | the sequencer's self-checking testbench, its reset test and their run script |
+| `flow/` | the sequencer's ORFS configuration, SDC, timing and leakage scripts |
+| `model/` | the Verilog-A model for OpenVAF: DCO, PA pair, combining network |
 | `benches/` | plain ngspice decks, their post scripts, and the shared trim search (`trim.ctl`) |
 | `frotx/` | measurement code: band PSD, pulses, windows, skews, DCO tables |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | generators of the committed plots and of `doc/crossings.md` |
+| `scripts/` | generators of the committed plots, `doc/crossings.md` and `doc/model_sweeps.md` |
 | `doc/` | design review table, notes on design failures, plots |
 
 ## CI

@@ -84,15 +84,17 @@ cross-coupled inverter pairs on its outputs.
 
 ## DCO tuning
 
-![DCO frequency against code at tt](dco_tuning.png)
+![DCO frequency against code at tt, ss_cold and ff_cold](dco_tuning.png)
 
-The DCO runs from 2.217 GHz (drv 0, cap 63) to 5.271 GHz (drv 7, cap 0) at tt, and drive counts 2
-and 3 cover 3.40-3.60 GHz with 36 codes and a largest step of 12.3 MHz. The curves come from
-`signoff sim benches/extra.toml dco_sweep --corner tt` on commit 0a263c5, with the DCO and
-splitter schematics, their wire loads and 300 fF for the PA input, and were plotted by
-`scripts/plot_dco.py`. ss_cold and ff_cold, the slow and fast ends of the tuning range, have not
-been run yet, because the full sweep takes about 29 minutes of one core a corner (`make
-dco-curves` runs the three corners).
+| corner | lowest code (GHz) | highest code (GHz) | codes in 3.40-3.60 GHz | largest step there (MHz) | code nearest 3494.4 MHz |
+|---|---|---|---|---|---|
+| tt | 2.217 | 5.271 | 36 | 12.3 | drv 3, cap 41 |
+| ss_cold | 1.668 | 3.925 | 54 | 10.5 | drv 7, cap 48 |
+| ff_cold | 2.866 | 6.868 | 27 | 12.8 | drv 1, cap 49 |
+
+The curves come from the dco_sweep bench (`make dco-curves`, all 512 codes at each corner) on the DCO
+and splitter netlists of commit 0a263c5, with their wire loads and 300 fF for the PA input, and were
+plotted by `scripts/plot_dco.py`. ss_cold and ff_cold are the slow and fast ends of the tuning range.
 
 ## Pulse at the antenna
 
@@ -104,6 +106,83 @@ signoff/frotx.toml pulse --corner tt`) on commit 0a263c5, with every block as it
 floorplan's wire loads except the PA core, which is extracted from its layout. The codes were
 trimmed in that run to drv 3, cap 41 and bias 26.
 
+## Behavioural model
+
+A Verilog-A model for OpenVAF (`model/`, compiled by `make model`) covers the DCO, both PAs and the
+combining network. The DCO runs at f = (g0 + drv*gu) / (1 + cap*cu) and gives its first rising
+edge 0.75 + n_start cycles after its enable. Each PA bank pulls its node up or down through a
+conductance of weight/r_up or weight/r_down while pa_en is high, na is held at vdd through r_pc and
+nb at ground through r_pd, and CA and CB are c*(1 + m/2) and c*(1 - m/2) into the pad capacitance
+and 50 ohm. The windows come from the deck's sources, timed as the transistor pwgen times them.
+
+The model bench fits these parameters at each corner from its own block runs: the DCO at the
+trimmed code and its four neighbours, the PA core at DC (unit and hold resistances) and in AC (the
+extracted CA, CB and node capacitances), and the PA core's swing at 30, 15 and 6 unit weights. It
+then fires the pulse bench's eight windows on the transistors and on the model at the same codes and
+compares their worst band rejection (row model_agreement, within 3 dB).
+
+![Model: band rejection against capacitor mismatch](model_mismatch.png)
+
+Over 0 to 10 % of mismatch, with CA larger than CB, the model's worst rejection moved by 0.4 dB or
+less at every corner that came to rest (`make model-sweeps`, `doc/model_sweeps.md`), well inside the
+1 dB share of the error budget. At tt the rejection rose with the mismatch, which there offsets part
+of the step left by the PA units' unequal pull-up and pull-down. The other sign was not run.
+
+![Model: spectrum of a 1016-pulse PRBS burst at tt](model_burst.png)
+
+Over a long burst the common-mode steps, which bpsk does not turn, repeat every 8.013 ns and give
+lines at multiples of 124.8 MHz. In 0.1 MHz bins the highest line in 960-1610 MHz lies 11.6 dB under
+the in-band peak at tt, against 17.6 dB for a single pulse of the same model
+(`doc/failures/long_burst_lines.md`).
+
 ## Results
 
-The table follows from the CI run.
+Transistor figures come from the clean-clone `.ci/run` of commit 3788c99, whose circuits are those of
+this release, with every block as its schematic with the floorplan's wire loads and the PA core
+extracted from its layout. Model figures come from `make model-sweeps` on the tree committed as
+4279d4c. Rows that miss are listed with their reasons in `signoff/pending`.
+
+| figure | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| bias settling (ns) | schematic | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
+| first full DCO cycle after dco_en (ns) | schematic | <= 4 | 1.05 | 1.35 | 1.35 | 0.81 | 0.87 |
+| DCO range (GHz) | schematic | 3.40-3.60 covered | 2.22-5.27 | 1.67-3.93 | 1.71-3.91 | 2.87-6.87 | 2.71-6.52 |
+| fine step in band (MHz) | schematic | <= 20 | 12.3 | 10.5 | 10.8 | 12.8 | 12.2 |
+| swing, all units (mV) | extracted core | >= 400 | 711 | 322 | 166 | 951 | 875 |
+| band rejection, worst of 8 (dB) | extracted core | >= 15 | 16.5 | not measured | not measured | 15.7 | 17.8 |
+| band rejection (dB) | model | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
+| model against transistors (dB) | model | <= 3 | 1.11 | not measured | not measured | 0.25 | 0.07 |
+| pulses of a four-pulse burst | extracted core | 4 | 4 | 1 | 1 | 4 | 4 |
+| energy per pulse, with wake (pJ) | extracted core | <= 100 | 76.2 | | | | |
+| idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 1.49 |
+| capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
+| mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.59 | | | | |
+| splitter skew, 8 seeds (ps) | extracted core | <= 10 | 14.4 | no swing | no swing | 4.6 | 6.5 |
+| release skew, 8 seeds (ps) | extracted core | <= 10 | 129 | 191 | 172 | 123 | 115 |
+
+At ss_cold and ss_hot the splitter does not drive the PA input rail to rail, so no window comes to
+rest and a burst carries one pulse of four (`doc/failures/ss_corners.md`). The release skew misses at
+every corner (`doc/failures/release_skew.md`). These rows stand unmet after three recorded attempts.
+
+The trim codes that the benches found at each corner (the same in the CI run and in the model bench's
+pulse runs, whose trimmed DCO frequency is given):
+
+| corner | drv | cap | bias code | DCO (MHz) |
+|---|---|---|---|---|
+| tt | 3 | 41 | 26 | 3494.1 |
+| ss_cold | 6 | 20 | 44 | 3494.1 |
+| ss_hot | 7 | 44 | 41 | 3496.7 |
+| ff_cold | 1 | 49 | 15 | 3497.5 |
+| ff_hot | 1 | 31 | 19 | 3490.2 |
+
+Energy per pulse is measured for the whole transmitter only (76.2 pJ at tt, four pulses with the
+wake), not by block. Idle current by block, 50 to 100 ns after a burst at ff_hot (`make idle-table`
+on commit 04207ff): PA core 0.97, DCO 0.21, splitter 0.20, pwgen 0.11 and bias 0.01 uA, 1.50 uA in
+all. The sequencer adds its leakage with the clock stopped, 0.497 uA for the burst bench's own
+mapping of the RTL and 0.688 uA as routed, both from OpenSTA at ff_100C_1v95.
+
+The sequencer passes its self-checking testbench (0 failures in 20,000 cycles) and its reset test
+(0 unknown outputs) in Icarus, and through the stock OpenROAD flow on sky130hd it routes with no
+violation, with setup and hold slacks of 0.228 and 0.163 ns at the slow views and 1.444 and 0.272 ns
+at the fast views under a 5 % derate (`signoff sim signoff/frotx.toml seq_tb` and `flow` on the tree
+of commit 9840e1f).
