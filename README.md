@@ -234,3 +234,12 @@ trims and fires two dies, and a burst 232 to 258 s (`doc/failures/bench_cpu.md`)
 clean-clone run, of commit 3c48bd8, which moved the splitter bench to a 4 ps step, took 1399 s and
 168 CPU-minutes with the same figures and verdicts. Under its load a mismatch sample took 255 to
 380 s, a burst 278 to 346 s and a splitter run 7 to 20 s.
+
+The clean-clone `.ci/run` of commit 5d64554, which added the model, sequencer and flow benches and
+two faults, ran on a machine about four times slower per run than the earlier ones: the dco bench,
+unchanged since 3788c99, took 201 to 481 s a run against 35 to 71 s, a pulse run 703 to 879 s, a
+mismatch sample 1074 to 1421 s and a burst 1049 to 1118 s. The flow bench took 168 s and seq_tb 1 s.
+That run had passed pytest and was still in `signoff run` after 85 minutes, in the model bench and the
+faults, when this record was written, so its verdict and wall time are not given here. The 30 minutes
+that CI aims at were not met on this machine.
+
