@@ -109,7 +109,8 @@ polarity's windows did not come to rest). The release skew missed at all eight, 
 The Verilog-A model (`model/`, for OpenVAF) is fitted at each corner by the model bench from its own
 block runs and compared with a transistor pulse of its own at the same codes
 (`doc/datasheet.md`). The figures below come from `make model-sweeps` on the tree committed as
-4279d4c, which ran the model bench at all five corners (`doc/model_sweeps.md`).
+4279d4c, which ran the model bench at all five corners (`doc/model_sweeps.md`). The clean-clone CI
+run of 5d64554 printed the same model.rej_err_db at each corner.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -239,7 +240,10 @@ The clean-clone `.ci/run` of commit 5d64554, which added the model, sequencer an
 two faults, ran on a machine about four times slower per run than the earlier ones: the dco bench,
 unchanged since 3788c99, took 201 to 481 s a run against 35 to 71 s, a pulse run 703 to 879 s, a
 mismatch sample 1074 to 1421 s and a burst 1049 to 1118 s. The flow bench took 168 s and seq_tb 1 s.
-That run had passed pytest and was still in `signoff run` after 85 minutes, in the model bench and the
-faults, when this record was written, so its verdict and wall time are not given here. The 30 minutes
-that CI aims at were not met on this machine.
+That run passed pytest, and the spec group of `signoff run signoff/frotx.toml` ended OPEN after
+5542 s with 27 of 34 items passed, every failing item on the pending list. Its model bench gave the
+same agreement as `make model-sweeps` (1.11 dB at tt, 0.25 dB at ff_cold, 0.07 dB at ff_hot, not
+measured at ss), in 650 to 730 s a corner. The faults and the PA core's configuration were still
+running when this record was written, so the run's final verdicts and wall time are not given here.
+The 30 minutes that CI aims at were not met on this machine.
 
