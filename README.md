@@ -240,10 +240,10 @@ The clean-clone `.ci/run` of commit 5d64554, which added the model, sequencer an
 two faults, ran on a machine about four times slower per run than the earlier ones: the dco bench,
 unchanged since 3788c99, took 201 to 481 s a run against 35 to 71 s, a pulse run 703 to 879 s, a
 mismatch sample 1074 to 1421 s and a burst 1049 to 1118 s. The flow bench took 168 s and seq_tb 1 s.
-That run passed pytest, and the spec group of `signoff run signoff/frotx.toml` ended OPEN after
-5542 s with 27 of 34 items passed, every failing item on the pending list. Its model bench gave the
-same agreement as `make model-sweeps` (1.11 dB at tt, 0.25 dB at ff_cold, 0.07 dB at ff_hot, not
-measured at ss), in 650 to 730 s a corner. The faults and the PA core's configuration were still
-running when this record was written, so the run's final verdicts and wall time are not given here.
-The 30 minutes that CI aims at were not met on this machine.
+That run passed on a clean clone with an empty HOME (exit 0) in 6884 s of wall time. frotx ended
+SIGNOFF OPEN: its spec group passed 27 of 34 items in 5542 s and its faults group 3 of 4 in 1315 s
+(dco_enable_cut, prbs_tap_slip and dco_cap_unit_missing caught). Every failing item was on the
+pending list, nb_restored_to_vdd among them. frotx_pa_core ended SIGNOFF PASS. Its model bench gave
+the same agreement as `make model-sweeps` (1.11 dB at tt, 0.25 dB at ff_cold, 0.07 dB at ff_hot, not
+measured at ss), in 650 to 730 s a corner. The 30 minutes that CI aims at were not met on this machine.
 
