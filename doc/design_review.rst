@@ -155,12 +155,17 @@ from the waveforms, R13 to R18 from the netlists and benches.
        stage by stage, and rf_drv peaked at 0.4-1.4 V, so only common-mode steps reached the
        antenna.
      - high
-     - Every stage from the DCO to the PA input sized for a fan-out of 3 to 4 at ss_cold.
-     - Row pa_duty; band_rejection and burst_job at ss_cold and ss_hot;
-       ``doc/failures/ss_corners.md``. Not met: three rounds of the chain are recorded there, and
-       none drives the PA input at ss with the ring as its source. The PA units' enable devices
-       now sit at the PA node, so a unit that is off no longer couples the running input onto
-       na and nb (``doc/failures/pa_feedthrough.md``).
+     - Every stage from the DCO to the PA input sized for a fan-out of 1.75 to 2.2 with lvt
+       nfets, and no stacked gate in the RF path.
+     - Row pa_duty; swing, band_rejection and burst_job at ss_cold and ss_hot;
+       ``doc/failures/ss_corners.md``. A fan-out of 3 to 4 proved too much at ss: chains of
+       identical inverters ran away within six stages at a fan-out of 3 and held at 2. The
+       fourth round (an input buffer, a transmission-gate mux and eight driver stages at a
+       fan-out of about 1.75) drives the PA input rail to rail at every corner, and swing is met
+       at ss. band_rejection is met at ss_cold and misses at ss_hot, where three of eight
+       windows do not come to rest. The PA units' enable devices sit at the PA node, so a unit
+       that is off does not couple the running input onto na and nb
+       (``doc/failures/pa_feedthrough.md``).
    * - R13
      - The mismatch bench trimmed the DCO and bias in decks of their own, each a different die,
        so the sample windows landed at 1.76-2.26 ns.

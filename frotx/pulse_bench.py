@@ -5,7 +5,7 @@ import numpy as np
 from frotx import measure, psd, pulses
 
 WINDOWS = 8
-BEFORE = 0.5e-9     # record start ahead of pa_en's rise, so the release is inside
+BEFORE = 0.8e-9     # record start ahead of pa_en's rise, so the release (up to 0.55 ns ahead at ss) is inside
 REST = 1.7e-9       # time after pa_en's fall that every record must be given to come to rest
 
 

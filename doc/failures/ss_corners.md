@@ -127,3 +127,56 @@ brought the pulse bench at tt from 12.4 to 16.6 dB, with every window between 16
 The same scratch deck shows the chain failing at ss with the ring as its source, whichever gate
 sizes: the PA input averaged 31.7 % at ss_cold and did not toggle at ss_hot. The rows at ss stay open
 on this chain, after the three rounds recorded here.
+
+## Fourth round: the chain rebuilt for ss
+
+We put the DCO, the splitter and the extracted PA core in one scratch deck at each corner, with
+pa_en, pc and pd from kit buffers, and measured the duty of every node over whole RF periods. The
+third round's chain failed at ss for three reasons.
+- The path NAND3 and the NAND2 mux halves had stacked nfets with the RF at the top, and their edges
+  at ss_hot took most of the half period. The inverting path lost the PA input at ss_hot.
+- The taper stages lost 6 to 10 points of high time each at ss_cold, and with an odd count the
+  errors did not cancel.
+- The DCO's own output buffer drove the transmission gate path directly, so that path's mux node
+  swung only 0.15 to 1.45 V at ss_cold and the DCO saw a different load in each bpsk state.
+
+A chain of identical inverters driven by a 50 % source showed where the process stops coping. At
+a fan-out of 2 every stage held its duty within 48 to 55 % at all five corners (lvt nfet, pfet at
+l 0.17 and 3.75 times wider). At a fan-out of 3 the duty ran away at ss_cold and ss_hot within six
+stages, and at 4 within three. A pfet at l 0.17 drives 83 % of one at l 0.15 at ss_cold and leaks
+0.9 nA/um at ff_hot against 36 nA/um, so every driver pfet uses it.
+
+## Fix
+- An input buffer of two inverters, so the DCO sees about 15 fF in both bpsk states and both paths
+  start from sharp edges.
+- The mux is a pair of transmission gates selected by bpsk and gate. The non-inverting path's gate
+  is the splitter's transmission gate, so each path has one switch, and nothing in the RF path is
+  stacked. A small nfet holds mux low outside the released interval.
+- Eight driver stages at a fan-out of about 1.75 (nfets 0.8 to 40 um), so the rise-fall error of
+  each stage cancels against the next.
+- The record of each pulse-bench window now starts 0.8 ns before pa_en (0.5 ns before). At ss the
+  release leads pa_en by 0.52 ns, and the release step itself (10 mV at the pad, gone in 0.15 ns)
+  fell at the record's first sample, so every window was refused as not at rest.
+
+The two bpsk states are far from symmetric at ss. The driver still loses 5 to 13 points of high
+time between mux and the PA input at ss, and the PA core's own balance wants a drive duty of about
+39 % at ss_cold and 50 % at ss_hot. Small changes move the worst window by 1 to 4 dB there. In the
+pulse bench (`signoff sim signoff/frotx.toml pulse` at each corner on working copies of this change,
+worst of 8 windows in dB), with every other block unchanged:
+
+| variant | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| no input buffer, inverter pfet 9.5 um, driver pfets 4 times the nfet, no junction areas on the new devices | 17.0 | 15.4 | 15.6 | 16.8 | 17.1 |
+| the same with junction areas | | 10.5 | 2 windows not at rest | | |
+| as committed (input buffer, pfets 4.25 times the nfet, inverter pfet 12 um) | 15.5 | 15.8 | 3 windows not at rest | 16.2 | 16.7 |
+| the transmission gate pfet at 3.75 um | | 14.8 | 14.5 | | |
+| the transmission gate pfet at 4.5 um | | 2 windows not at rest | 15.1 | | |
+
+The committed chain gives 498 to 986 mV of swing and RF in every window at all five corners. At
+ss_hot the first three windows (bpsk low) end 3.0 to 3.5 mV from rest 1.7 ns after pa_en's fall,
+against a threshold of 1 % of the peak (about 2.5 mV). Their common-mode step at the restore is
+125 to 150 mV and decays with about 0.36 ns through 50 ohm and the restore devices. The five
+windows that do come to rest read 16.4 to 20.9 dB. This is the fourth round recorded against
+band_rejection at ss_hot. What remains is the drive duty against the PA core's balance, which
+differs by about 11 points between ss_cold and ss_hot, so no fixed sizing of the driver centres
+both (see the note on the PA node duty).
