@@ -42,54 +42,62 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 
 Figures come from the schematic of every block with the floorplan's wire loads, except the PA
 core, which is simulated as extracted from its layout (Magic, capacitance only). The figures of the
-model and of the sequencer are in their own tables below. Every figure in the table comes from the `.ci/run` of commit 3788c99 on a clean
-clone (`signoff run signoff/frotx.toml`), one run a corner and bench, with the budget rows over
-their 8 seeds and the mismatch bench over its 16. Each corner's DCO and bias codes were trimmed by
+model and of the sequencer are in their own tables below. The figures in the table come from
+`signoff run signoff/frotx.toml` on the tree of commit 5579199, one run a corner and bench, with the
+budget rows over their 8 seeds and the mismatch bench over its 16. That run was stopped after the
+spec benches, before the model bench and the faults; the release rows at ff_cold and ff_hot come
+from `signoff sim` of the release bench on the same tree, and the capacitor mismatch from the
+clean-clone run of 3788c99 (the PA core is unchanged). The burst at ff_cold was not reached. Each corner's DCO and bias codes were trimmed by
 the bench at that corner, inside the run that it measures. Rows that miss are in `signoff/pending`
 with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | bias settling after bias_en (ns) | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
-| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.05 | 1.35 | 1.35 | 0.81 | 0.87 |
+| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.04 | 1.34 | 1.34 | 0.80 | 0.86 |
 | lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.87 | 2.71 |
-| highest DCO frequency (GHz) | >= 3.60 | 5.27 | 3.93 | 3.91 | 6.87 | 6.52 |
-| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.3 | 10.5 | 10.8 | 12.8 | 12.2 |
-| swing into the antenna, all units on (mV) | >= 400 | 711 | 322 | 166 | 951 | 875 |
-| band rejection, worst of 8 windows (dB) | >= 15 | 16.5 | not measured | not measured | 15.7 | 17.8 |
-| windows that come to rest, of 8 | 8 | 8 | 0 | 0 | 8 | 8 |
-| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.992-1.992 | 2.007-2.008 | 2.014-2.014 | 2.003-2.003 |
+| highest DCO frequency (GHz) | >= 3.60 | 5.25 | 3.92 | 3.87 | 6.83 | 6.50 |
+| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.3 | 10.4 | 11.5 | 12.7 | 12.1 |
+| swing into the antenna, all units on (mV) | >= 400 | 763 | 570 | 498 | 986 | 897 |
+| band rejection, worst of 8 windows (dB) | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
+| windows that come to rest, of 8 | 8 | 8 | 8 | 5 | 8 | 8 |
+| trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.991-1.992 | 2.007-2.008 | 2.014-2.014 | 2.002-2.003 |
 | pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
-| energy per pulse, burst with wake (pJ) | <= 100 | 76.2 | | | | |
-| idle current after a burst (uA) | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 1.49 |
-| idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 1.46 |
+| energy per pulse, burst with wake (pJ) | <= 100 | 94.4 | | | | |
+| idle current after a burst, with the sequencer (uA) | <= 5 | 0.06 | 0.04 | 0.41 | | 2.80 |
+| idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 2.27 |
 | extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
 | the same with the line started opposite to trig | 0 | | 0 | | | 0 |
-| PA node duty, na and nb, 8 seeds (% of VDD) | 47-53 | 25.1-71.3 | no swing | no swing | 28.2-37.8 | 33.4-50.8 |
-| splitter skew, 8 seeds (ps) | <= 10 | 2.9-14.4 | no swing | no swing | 1.5-4.6 | 1.9-6.5 |
+| PA node duty, na and nb, 8 seeds (% of VDD) | 47-53 | 21.1-70.8 | 15.1-89.8 | no figure | 28.6-39.7 | 29.9-56.3 |
+| splitter skew, 8 seeds (ps) | <= 10 | 34.7-43.2 | 40.2-74.5 | no figure | 20.4-23.7 | 28.9-33.0 |
 | release skew, 8 seeds (ps) | <= 10 | 87-129 | 152-191 | 138-172 | 93-123 | 39-115 |
 | capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.054 | 0.003-0.053 | 0.003-0.053 | 0.003-0.054 | 0.003-0.054 |
-| mismatch loss, 16 seeds at tt (dB) | <= 4 | -0.98 to 1.59 | | | | |
+| mismatch loss, 16 seeds at tt (dB) | <= 4 | -4.97 to 1.41 | | | | |
 | trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.023 | | | | |
 | trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 49, 15 | 1, 31, 19 |
 
-"Not measured" means that no window came to rest within 1.7 ns of pa_en's fall, because the splitter
-does not drive the PA input at ss (`doc/failures/ss_corners.md`). At ss the splitter bench's PA input
-never reaches 90 % of VDD, so the splitter rows have no figure there. The PA node duty of the nominal
-die reads 28.2-65.9 % at tt, 29.7-34.6 % at ff_cold and 35.5-46.9 % at ff_hot. Every mismatch
-sample's rejection is held against its matched die, which reads 16.5 dB as the tt pulse run does.
+At ss_hot three of the eight windows (bpsk low) end 3.0 to 3.5 mV from rest 1.7 ns after pa_en's
+fall, against 1 % of the peak, so band rejection is not measured there. The five that come to rest
+read 16.4 to 20.9 dB. The burst at ss counts one pulse of four although every window carries RF, for
+the reasons given in `signoff/pending`. At ss_hot the splitter bench's DCO-like input gives no
+full-swing period at the PA input, so the splitter rows have no figure there. The splitter is the
+fourth round of the drive path (`doc/failures/ss_corners.md`). Every mismatch sample's rejection
+is held against its matched die, which reads 15.5 dB as the tt pulse run does.
 
-The idle current by block, 50 to 100 ns after a burst (`make idle-table` on commit 04207ff), against
+The idle current by block, 50 to 100 ns after a burst (`make idle-table` on commit 5579199), against
 the architecture's budget:
 
 | block | ff_hot (uA) | tt (uA) | budget at ff_hot (uA) |
 |---|---|---|---|
 | PA core | 0.97 | 0.04 | 1.5 |
 | DCO | 0.21 | 0.01 | 0.8 |
-| splitter | 0.20 | 0.00 | 0.7 |
+| splitter | 1.01 | 0.00 | 0.7 |
 | pwgen | 0.11 | 0.00 | 0.4 |
 | bias | 0.01 | 0.01 | 0.2 |
-| total | 1.50 | 0.06 | 5.0 |
+| total | 2.31 | 0.06 | 5.0 |
+
+The splitter is over its share, mostly through its path inverter's pfet at l 0.15, which rests off
+with vdd across it (`signoff/pending`, splitter_idle_budget).
 
 The sequencer is not in this table because d_cosim has no supply. Its leakage with the clock stopped
 comes from OpenSTA (0.497 uA at ff_hot for the burst bench's own mapping, 0.688 uA as routed) against

@@ -100,9 +100,9 @@ plotted by `scripts/plot_dco.py`. ss_cold and ff_cold are the slow and fast ends
 
 ![One window at the antenna at tt and its spectrum](pulse_tt.png)
 
-The plot shows the worst of the pulse bench's eight windows at tt, window 1 at 16.5 dB of band
+The plot shows the worst of the pulse bench's eight windows at tt, window 6 at 15.5 dB of band
 rejection, with the in-band peak at 0 dB. It comes from `make pulse-curve` (`signoff sim
-signoff/frotx.toml pulse --corner tt`) on commit 0a263c5, with every block as its schematic with the
+signoff/frotx.toml pulse --corner tt`) on commit 5579199, with every block as its schematic with the
 floorplan's wire loads except the PA core, which is extracted from its layout. The codes were
 trimmed in that run to drv 3, cap 41 and bias 26.
 
@@ -137,32 +137,37 @@ the in-band peak at tt, against 17.6 dB for a single pulse of the same model
 
 ## Results
 
-Transistor figures come from the clean-clone `.ci/run` of commit 3788c99, whose circuits are those of
-this release, with every block as its schematic with the floorplan's wire loads and the PA core
-extracted from its layout. Model figures come from `make model-sweeps` on the tree committed as
-4279d4c. Rows that miss are listed with their reasons in `signoff/pending`.
+Transistor figures come from `signoff run signoff/frotx.toml` on the tree of commit 5579199, with
+every block as its schematic with the floorplan's wire loads and the PA core extracted from its
+layout. The capacitor rows come from the clean-clone run of 3788c99 (the PA core is unchanged), and
+the burst at ff_cold was not reached. Model figures come from `make model-sweeps` on the tree
+committed as 4279d4c, before the fourth-round splitter. Rows that miss are listed with their reasons in `signoff/pending`.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | bias settling (ns) | schematic | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
-| first full DCO cycle after dco_en (ns) | schematic | <= 4 | 1.05 | 1.35 | 1.35 | 0.81 | 0.87 |
-| DCO range (GHz) | schematic | 3.40-3.60 covered | 2.22-5.27 | 1.67-3.93 | 1.71-3.91 | 2.87-6.87 | 2.71-6.52 |
-| fine step in band (MHz) | schematic | <= 20 | 12.3 | 10.5 | 10.8 | 12.8 | 12.2 |
-| swing, all units (mV) | extracted core | >= 400 | 711 | 322 | 166 | 951 | 875 |
-| band rejection, worst of 8 (dB) | extracted core | >= 15 | 16.5 | not measured | not measured | 15.7 | 17.8 |
+| first full DCO cycle after dco_en (ns) | schematic | <= 4 | 1.04 | 1.34 | 1.34 | 0.80 | 0.86 |
+| DCO range (GHz) | schematic | 3.40-3.60 covered | 2.22-5.25 | 1.67-3.92 | 1.71-3.87 | 2.87-6.83 | 2.71-6.50 |
+| fine step in band (MHz) | schematic | <= 20 | 12.3 | 10.4 | 11.5 | 12.7 | 12.1 |
+| swing, all units (mV) | extracted core | >= 400 | 763 | 570 | 498 | 986 | 897 |
+| band rejection, worst of 8 (dB) | extracted core | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
 | band rejection (dB) | model | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
 | model against transistors (dB) | model | <= 3 | 1.11 | not measured | not measured | 0.25 | 0.07 |
 | pulses of a four-pulse burst | extracted core | 4 | 4 | 1 | 1 | 4 | 4 |
-| energy per pulse, with wake (pJ) | extracted core | <= 100 | 76.2 | | | | |
-| idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 1.49 |
+| energy per pulse, with wake (pJ) | extracted core | <= 100 | 94.4 | | | | |
+| idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | not run | 2.30 |
 | capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
-| mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.59 | | | | |
-| splitter skew, 8 seeds (ps) | extracted core | <= 10 | 14.4 | no swing | no swing | 4.6 | 6.5 |
+| mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.41 | | | | |
+| splitter skew, 8 seeds (ps) | extracted core | <= 10 | 43.2 | 74.5 | no figure | 23.7 | 33.0 |
 | release skew, 8 seeds (ps) | extracted core | <= 10 | 129 | 191 | 172 | 123 | 115 |
 
-At ss_cold and ss_hot the splitter does not drive the PA input rail to rail, so no window comes to
-rest and a burst carries one pulse of four (`doc/failures/ss_corners.md`). The release skew misses at
-every corner (`doc/failures/release_skew.md`). These rows stand unmet after three recorded attempts.
+The splitter drives the PA input rail to rail at every corner. At ss_hot three of the eight windows
+end just outside 1 % of their peak 1.7 ns after pa_en's fall, so band rejection is not measured there,
+and the five that come to rest read 16.4 to 20.9 dB. A burst at ss counts one pulse of four although
+every window carries 502 to 612 mVpp of RF (`signoff/pending`). The splitter's two paths differ by
+20 to 75 ps in their falling edge, because the inverting path has one stage more, and the release
+skew misses at every corner (`doc/failures/ss_corners.md`, `doc/failures/release_skew.md`). These
+rows stand unmet after their recorded attempts.
 
 The trim codes that the benches found at each corner (the same in the CI run and in the model bench's
 pulse runs, whose trimmed DCO frequency is given):
@@ -175,9 +180,9 @@ pulse runs, whose trimmed DCO frequency is given):
 | ff_cold | 1 | 49 | 15 | 3497.5 |
 | ff_hot | 1 | 31 | 19 | 3490.2 |
 
-Energy per pulse is measured for the whole transmitter only (76.2 pJ at tt, four pulses with the
+Energy per pulse is measured for the whole transmitter only (94.4 pJ at tt, four pulses with the
 wake), not by block. Idle current by block, 50 to 100 ns after a burst at ff_hot (`make idle-table`
-on commit 04207ff): PA core 0.97, DCO 0.21, splitter 0.20, pwgen 0.11 and bias 0.01 uA, 1.50 uA in
+on commit 5579199): PA core 0.97, DCO 0.21, splitter 1.01, pwgen 0.11 and bias 0.01 uA, 2.31 uA in
 all. The sequencer adds its leakage with the clock stopped, 0.497 uA for the burst bench's own
 mapping of the RTL and 0.688 uA as routed, both from OpenSTA at ff_100C_1v95.
 
