@@ -47,7 +47,7 @@ model and of the sequencer are in their own tables below. The figures in the tab
 budget rows over their 8 seeds and the mismatch bench over its 16. That run was stopped after the
 spec benches, before the model bench and the faults; the release rows at ff_cold and ff_hot come
 from `signoff sim` of the release bench on the same tree, and the capacitor mismatch from the
-clean-clone run of 3788c99 (the PA core is unchanged). The burst at ff_cold was not reached. Each corner's DCO and bias codes were trimmed by
+clean-clone run of 3788c99 (the PA core is unchanged). The burst at ff_cold comes from the clean-clone CI run of the same commit. Each corner's DCO and bias codes were trimmed by
 the bench at that corner, inside the run that it measures. Rows that miss are in `signoff/pending`
 with their reasons.
 
@@ -64,7 +64,7 @@ with their reasons.
 | trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.991-1.992 | 2.007-2.008 | 2.014-2.014 | 2.002-2.003 |
 | pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
 | energy per pulse, burst with wake (pJ) | <= 100 | 94.4 | | | | |
-| idle current after a burst, with the sequencer (uA) | <= 5 | 0.06 | 0.04 | 0.41 | | 2.80 |
+| idle current after a burst, with the sequencer (uA) | <= 5 | 0.06 | 0.04 | 0.41 | 0.05 | 2.80 |
 | idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 2.27 |
 | extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
 | the same with the line started opposite to trig | 0 | | 0 | | | 0 |
@@ -117,8 +117,10 @@ polarity's windows did not come to rest). The release skew missed at all eight, 
 The Verilog-A model (`model/`, for OpenVAF) is fitted at each corner by the model bench from its own
 block runs and compared with a transistor pulse of its own at the same codes
 (`doc/datasheet.md`). The figures below come from `make model-sweeps` on the tree committed as
-4279d4c, which ran the model bench at all five corners (`doc/model_sweeps.md`). The clean-clone CI
-run of 5d64554 printed the same model.rej_err_db at each corner.
+4279d4c, which ran the model bench at all five corners (`doc/model_sweeps.md`), before the
+fourth-round splitter. The clean-clone CI run of 5579199, with that splitter, printed
+model.rej_err_db of 1.05 dB at tt, 0.14 dB at ff_cold and 0.48 dB at ff_hot, and none at ss: at
+ss_cold the transistor pulse read 15.85 dB but 7 of the model's 8 windows did not come to rest.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

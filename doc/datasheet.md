@@ -140,7 +140,7 @@ the in-band peak at tt, against 17.6 dB for a single pulse of the same model
 Transistor figures come from `signoff run signoff/frotx.toml` on the tree of commit 5579199, with
 every block as its schematic with the floorplan's wire loads and the PA core extracted from its
 layout. The capacitor rows come from the clean-clone run of 3788c99 (the PA core is unchanged), and
-the burst at ff_cold was not reached. Model figures come from `make model-sweeps` on the tree
+the burst at ff_cold from the clean-clone CI run of 5579199. Model figures come from `make model-sweeps` on the tree
 committed as 4279d4c, before the fourth-round splitter. Rows that miss are listed with their reasons in `signoff/pending`.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -155,7 +155,7 @@ committed as 4279d4c, before the fourth-round splitter. Rows that miss are liste
 | model against transistors (dB) | model | <= 3 | 1.11 | not measured | not measured | 0.25 | 0.07 |
 | pulses of a four-pulse burst | extracted core | 4 | 4 | 1 | 1 | 4 | 4 |
 | energy per pulse, with wake (pJ) | extracted core | <= 100 | 94.4 | | | | |
-| idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | not run | 2.30 |
+| idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 2.30 |
 | capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
 | mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.41 | | | | |
 | splitter skew, 8 seeds (ps) | extracted core | <= 10 | 43.2 | 74.5 | no figure | 23.7 | 33.0 |
