@@ -257,3 +257,13 @@ pending list, nb_restored_to_vdd among them. frotx_pa_core ended SIGNOFF PASS. I
 the same agreement as `make model-sweeps` (1.11 dB at tt, 0.25 dB at ff_cold, 0.07 dB at ff_hot, not
 measured at ss), in 650 to 730 s a corner. The 30 minutes that CI aims at were not met on this machine.
 
+The clean-clone `.ci/run` of commit 5579199, with the fourth-round splitter, ran on an 8-core
+machine with an empty HOME. pytest passed (126 tests) and the spec group of frotx ended OPEN, 28 of
+34 items passed in 3304 s, every failing item on the pending list. The faults group took 781 s and
+caught dco_enable_cut, prbs_tap_slip and dco_cap_unit_missing, but nb_restored_to_vdd had been taken
+off the pending list while band_rejection still misses at ss_hot, so frotx ended SIGNOFF FAIL and
+`make` stopped before frotx_pa_core (exit 2, about 4150 s). The pending row is back in the next
+commit. That commit's whole `.ci/run` was not repeated; the faults group alone and frotx_pa_core
+were run on a clean clone of it: frotx_pa_core ended SIGNOFF PASS. The 30 minutes that CI aims at
+were not met.
+
