@@ -264,6 +264,7 @@ caught dco_enable_cut, prbs_tap_slip and dco_cap_unit_missing, but nb_restored_t
 off the pending list while band_rejection still misses at ss_hot, so frotx ended SIGNOFF FAIL and
 `make` stopped before frotx_pa_core (exit 2, about 4150 s). The pending row is back in the next
 commit. That commit's whole `.ci/run` was not repeated; the faults group alone and frotx_pa_core
-were run on a clean clone of it: frotx_pa_core ended SIGNOFF PASS. The 30 minutes that CI aims at
+were started on a clean clone of it: frotx_pa_core ended SIGNOFF PASS, and the faults group had
+not finished when this record was written. The 30 minutes that CI aims at
 were not met.
 
