@@ -7,11 +7,13 @@ import numpy as np
 
 from frotx import measure
 
-SIGNALS = ["v(in)", "v(rf_drv)", "v(pa_en)", "v(bpsk)", "v(pc)", "v(xpa.na)", "v(xpa.nb)", "i(vsplit)"]
+SIGNALS = ["v(in)", "v(xsp.rfb)", "v(xsp.mux)", "v(rf_drv)", "v(pa_en)", "v(bpsk)", "v(pc)", "v(xpa.na)", "v(xpa.nb)", "i(vsplit)"]
 DCO_RUN_PER_PULSE = 10e-9   # the DCO runs N+1 sequencer cycles for N pulses
 SLEEP_SPAN = 1e-9           # sleep current is averaged over the record's last nanosecond
 EDGE_MARGIN = 0.3e-9        # energy of a window runs this long past the drive's last edge
 FULL_LOW, FULL_HIGH = 0.1, 0.9  # full swing, in parts of VDD
+RAMP = 0.3e-9               # the PA units ramp on over this span after pa_en rises
+SETTLE_BAND = 1.0           # rfb duty settled within this many points
 
 
 def read(path, signals=SIGNALS):
@@ -37,36 +39,31 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def path_delays(time, source, drive, level, start, stop, inverting):
-    """Delays from each input edge to the output edge it causes, for the output edges in [start, stop].
+def edge_phases(time, reference, drive, level, start, stop, period):
+    """(rising, falling) phases of DRIVE's edges in [start, stop] after the last rise of REFERENCE.
 
-    Returns (rising, falling) delays of the output. An inverting path's rising output comes from a
-    falling input, so each output edge is paired with the last input edge of the matching direction.
+    Only the reference's rising edges are used, so a restored duty at the drive is not read as a
+    skew against the reference's own falling edges.
     """
-    delays = []
+    rises = measure.crossings(time, reference, level, "rise")
+    phases = []
     for edge in ("rise", "fall"):
-        cause = {"rise": "fall", "fall": "rise"}[edge] if inverting else edge
-        outputs = measure.crossings(time, drive, level, edge)
-        outputs = outputs[(outputs >= start) & (outputs <= stop)]
-        inputs = measure.crossings(time, source, level, cause)
-        if outputs.size == 0:
-            raise measure.MeasurementError(f"no {edge} of the output in [{start:.4g}, {stop:.4g}]")
-        found = []
-        for moment in outputs:
-            before = inputs[inputs < moment]
-            if before.size == 0:
-                raise measure.MeasurementError(f"no input {cause} before the output {edge} at {moment:.4g}")
-            found.append(moment - before[-1])
-        delays.append(np.array(found))
-    return tuple(delays)
+        found = measure.crossings(time, drive, level, edge)
+        found = found[(found >= start) & (found <= stop)]
+        if found.size == 0:
+            raise measure.MeasurementError(f"no {edge} of the drive in [{start:.4g}, {stop:.4g}]")
+        before = np.searchsorted(rises, found) - 1
+        if np.any(before < 0) or np.any(found - rises[np.maximum(before, 0)] > 1.5 * period):
+            raise measure.MeasurementError(f"a drive {edge} has no reference rise in the period before it")
+        phases.append(found - rises[before])
+    return tuple(phases)
 
 
 def skew(inverting, through, period):
-    """Worst |delay of the inverting path less delay of the gate path| over both edge directions.
+    """Worst |phase of the inverting path less phase of the through path less half a period|.
 
-    Each argument is a (rising, falling) pair of delay arrays from path_delays. Every pair of edges of
-    one direction is compared, and the difference is taken modulo the period, since an input edge one
-    period earlier gives the same output phase. A perfect 180 degree flip reads 0.
+    Each argument is a (rising, falling) pair of phase arrays from edge_phases, and every pair of
+    edges of one direction is compared. A perfect 180 degree flip reads 0.
     """
     if not period > 0:
         raise measure.MeasurementError(f"period {period} is not positive")
@@ -74,15 +71,57 @@ def skew(inverting, through, period):
     for ours, theirs in zip(inverting, through):
         ours, theirs = np.asarray(ours, float), np.asarray(theirs, float)
         if ours.size == 0 or theirs.size == 0 or not (np.all(np.isfinite(ours)) and np.all(np.isfinite(theirs))):
-            raise measure.MeasurementError("a path gave no delays or a delay that is not a number")
-        worst = max(worst, float(np.max(np.abs(wrap(ours[:, None] - theirs[None, :], period)))))
+            raise measure.MeasurementError("a path gave no edges or a phase that is not a number")
+        offsets = wrap(ours[:, None] - theirs[None, :] - period / 2, period)
+        worst = max(worst, float(np.max(np.abs(offsets))))
     return worst
 
 
 def signed_skews(inverting, through, period):
-    """Mean (rising, falling) skew of the inverting path against the gate path, with its sign."""
-    return tuple(float(np.mean(wrap(np.mean(ours) - np.asarray(theirs), period)))
+    """Mean (rising, falling) lag of the inverting path behind a half-period flip of the through path."""
+    return tuple(float(np.mean(wrap(np.mean(ours) - np.asarray(theirs) - period / 2, period)))
                  for ours, theirs in zip(inverting, through))
+
+
+def common_mode(time, na, nb, start, stop, vdd):
+    """Mean of (na + nb) / 2 over [start, stop], in % of VDD."""
+    if not stop > start:
+        raise measure.MeasurementError(f"no full-amplitude span in [{start:.4g}, {stop:.4g}]")
+    return 100 * measure.average(time, (np.asarray(na, float) + np.asarray(nb, float)) / 2, start, stop) / vdd
+
+
+def farthest_from_half(values):
+    """The value farthest from 50 %."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise measure.MeasurementError(f"no common-mode figures to judge in {values}")
+    return max(values, key=lambda value: abs(value - 50))
+
+
+def settling(time, drive, level, start, stop, period, band):
+    """Time from START to the first rise of DRIVE after which the duty of every period until STOP
+    stays within BAND (in %) of the mean duty of the periods in its last nanosecond."""
+    rises = measure.crossings(time, drive, level, "rise")
+    falls = measure.crossings(time, drive, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    duties, moments = [], []
+    for early, late in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > early) & (falls < late)]
+        if late - early > 1.5 * period or fall.size != 1:
+            duties.append(math.nan)
+        else:
+            duties.append(100 * (fall[0] - early) / (late - early))
+        moments.append(early)
+    duties, moments = np.array(duties), np.array(moments)
+    last = moments >= stop - 1e-9
+    if duties.size < 8 or not np.any(last) or not np.all(np.isfinite(duties[last])):
+        raise measure.MeasurementError("rfb does not toggle in full periods inside the window")
+    final = float(np.mean(duties[last]))
+    outside = ~(np.abs(duties - final) <= band)
+    if not np.any(outside):
+        return moments[0] - start
+    index = int(np.nonzero(outside)[0][-1]) + 1
+    return (moments[index] if index < moments.size else stop) - start
 
 
 def duty(time, value, start, period, stop, vdd):
@@ -142,36 +181,42 @@ def settled(time, drive, vdd, start, stop):
 def figures(wave, vdd):
     time, level = wave["time"], vdd / 2
     opened = windows(wave, vdd)
-    results, delays = {"pa_duty_pct": [], "drive_duty_pct": [], "gate_latency_ps": []}, {}
-    lows, highs = [], []
+    period = 1 / measure.frequency(time, wave["v(in)"], level, start=opened[0][0], stop=opened[-1][1])
+    released = measure.crossings(time, wave["v(pc)"], level, "rise")
+    results, phases, common = {"gate_latency_ps": [], "rfb_duty_pct": [], "rfb_settle_ns": []}, {}, {}
     for start, stop, bpsk in opened:
         middle = (start + stop) / 2
-        period = 1 / measure.frequency(time, wave["v(in)"], level, start=start, stop=stop)
-        delays[bpsk] = path_delays(time, wave["v(in)"], wave["v(rf_drv)"], level, middle, stop, inverting=bpsk == 1)
-        for node in ("v(xpa.na)", "v(xpa.nb)"):
-            results["pa_duty_pct"].append(duty(time, wave[node], middle, period, stop, vdd))
-        results["drive_duty_pct"].append(duty(time, wave["v(rf_drv)"], middle, period, stop, vdd))
+        name = "high" if bpsk else "low"
+        phases[bpsk] = edge_phases(time, wave["v(in)"], wave["v(rf_drv)"], level, middle, stop, period)
+        common[bpsk] = common_mode(time, wave["v(xpa.na)"], wave["v(xpa.nb)"], start + RAMP, stop - period, vdd)
+        results[f"pa_cm_{name}_pct"] = [common[bpsk]]
+        results[f"drive_duty_{name}_pct"] = [duty(time, wave["v(rf_drv)"], start + RAMP, period, stop - period, vdd)]
+        results[f"mux_duty_{name}_pct"] = [duty(time, wave["v(xsp.mux)"], start + RAMP, period, stop - period, vdd)]
         results["gate_latency_ps"].append(
             latency(time, wave["v(pc)"], wave["v(rf_drv)"], vdd, period, start - 1e-9, stop) * 1e12)
-        inside = (time >= middle) & (time <= stop)
-        lows.append(float(np.min(wave["v(rf_drv)"][inside])))
-        highs.append(float(np.max(wave["v(rf_drv)"][inside])))
-    period = 1 / measure.frequency(time, wave["v(in)"], level, start=opened[0][0], stop=opened[-1][1])
-    results["skew_ps"] = [skew(delays[1], delays[0], period) * 1e12]
-    rising, falling = signed_skews(delays[1], delays[0], period)
+
+        # the input buffer is gated, so rfb is read from its own release on
+        before = released[released < start]
+        if before.size == 0:
+            raise measure.MeasurementError(f"pc does not rise before the window at {start:.4g}")
+        results["rfb_duty_pct"].append(duty(time, wave["v(xsp.rfb)"], start, period, stop, vdd))
+        results["rfb_settle_ns"].append(
+            settling(time, wave["v(xsp.rfb)"], level, before[-1], stop, period, SETTLE_BAND) * 1e9)
+    results["pa_cm_pct"] = [farthest_from_half(common.values())]
+    results["skew_ps"] = [skew(phases[1], phases[0], period) * 1e12]
+    rising, falling = signed_skews(phases[1], phases[0], period)
     results["rise_skew_ps"], results["fall_skew_ps"] = [rising * 1e12], [falling * 1e12]
     results["in_duty_pct"] = [duty(time, wave["v(in)"], opened[0][0], period, opened[-1][1], vdd)]
-    results["drive_low_v"], results["drive_high_v"] = [max(lows)], [min(highs)]
     results.update(power(wave, vdd, period))
     return results
 
 
 def power(wave, vdd, period):
-    """Splitter energy a pulse and its sleep current.
+    """Splitter energy a pulse, its larger supply charge of the two windows, and its idle current.
 
-    A window's energy runs from its release to just after the drive's last edge. The splitter's input
-    stages also run while the gate is low, for as long as the DCO runs, so that power, read once the
-    drive has come to rest, is added for the rest of the DCO's time a pulse.
+    A window runs from its release to just after the drive's last edge. The input stage also runs
+    while the gate is low, for as long as the DCO runs, so that power, read once the drive has come to
+    rest, is added for the rest of the DCO's time a pulse.
     """
     time, current = wave["time"], wave["i(vsplit)"]
     released = measure.windows(time, wave["v(pc)"], vdd / 2)
@@ -179,17 +224,19 @@ def power(wave, vdd, period):
         raise measure.MeasurementError(f"pc released {len(released)} times, 2 expected")
     (first_start, first_stop), (second_start, second_stop) = released
     second_end = settled(time, wave["v(rf_drv)"], vdd, second_stop, time[-1]) + EDGE_MARGIN
-    window_energy = vdd * measure.integral(time, current, second_start, second_end)
+    window_charge = measure.integral(time, current, second_start, second_end)
     gap_start = settled(time, wave["v(rf_drv)"], vdd, first_stop, second_start) + EDGE_MARGIN
     if gap_start >= second_start:
         raise measure.MeasurementError("the drive is still running when the second window opens")
+    first_charge = measure.integral(time, current, first_start, gap_start)
     cycles = math.floor((second_start - gap_start) / period)
     if cycles < 1:
         raise measure.MeasurementError("no whole period between the windows to read the running power")
     running = vdd * measure.average(time, current, gap_start, gap_start + cycles * period)
     span = second_end - second_start
     sleep = measure.average(time, current, time[-1] - SLEEP_SPAN, time[-1])
-    return {"energy_pj": [(window_energy + running * max(DCO_RUN_PER_PULSE - span, 0)) * 1e12],
+    return {"energy_pj": [(vdd * window_charge + running * max(DCO_RUN_PER_PULSE - span, 0)) * 1e12],
+            "window_charge_pc": [max(first_charge, window_charge) * 1e12],
             "running_uw": [running * 1e6], "idle_ua": [sleep * 1e6]}
 
 

@@ -209,3 +209,55 @@ from the waveforms, R13 to R18 from the netlists and benches.
      - medium
      - The bias's base and step currents moved so that the trimmed code lies between 8 and 55.
      - Project row trim_code_range at every corner; trim codes in the README.
+   * - R19
+     - The burst counter judged a window's polarity by its place among the windows that passed,
+       so one refused window shifted every later bit ("1 of 4" at ss_cold and ss_hot).
+     - high
+     - Each window is judged against the PRBS bit of its own trigger edge, the last
+       sequencer toggle before it.
+     - ``tests/test_pulses.py`` (a missing first or middle window and a refused middle window,
+       in both orders); the burst bench at ss_cold, recorded in ``signoff/pending``.
+   * - R20
+     - The model's start-up fit assumed a ring that rests high and first rises 0.75 cycles
+       after its start, while the Verilog-A ring rests low and rises 0.03 cycles after it.
+     - medium
+     - The offset is taken from the model ring's own first rise (``frotx/model_fit.py``).
+     - ``tests/test_model_fit.py`` compiles the model, runs it in ngspice and checks that its
+       first rise lands at f times the delay.
+   * - R21
+     - No planted fault moves a figure of the model.
+     - medium
+     - Not built yet: listed in ``signoff/pending``.
+     - None yet.
+   * - R22
+     - A rectangular window stops na and nb wherever the RF leaves them, so the worst of eight
+       trigger phases sat at about 15.5 dB, the ceiling of the rectangular design.
+     - high
+     - Shaped envelope: four enable groups (unit7, unit6, unit5 with unit4, unit3 to unit0),
+       about 150 ps apart at each end of the window; the pulse width is the groups' windows
+       weighted by their unit counts. The rectangular mode stays behind the shape pin.
+     - Rows band_rejection, window_short and window_long at five corners on the shaped pulse,
+       mismatch_loss over 16 seeds; ``make rect`` for the rectangular mode.
+   * - R23
+     - bpsk turns a duty D at the splitter input into D and 1-D at the PAs, so the mean of
+       (na+nb)/2 differed between the two polarities by 10 to 15 points of VDD.
+     - high
+     - Matched paths in the splitter (a complementary pair whose crossings are pulled together,
+       and a NAND mux that both polarities pass alike). The duty error that reaches the split
+       from the DCO and the input buffer is not corrected yet.
+     - Project row pa_cm at five corners and 8 seeds (``signoff/pending`` while it misses).
+   * - R24
+     - The pa_duty row read each PA node alone, although the antenna sees only the pair's mean.
+     - medium
+     - pa_cm replaces pa_duty.
+     - Project row pa_cm.
+   * - R25
+     - The release figure timed each node from its value at pa_en's fall, so common motion of
+       the floating nodes read as skew, and it missed the two restores' rate difference.
+     - high
+     - The release figure is the difference between the charge centroids of the pre-charge
+       current into na and the pre-discharge current out of nb, read from the PA core's own
+       supplies from the start of the restore to the next release. The rates are not matched
+       yet.
+     - ``tests/test_release.py`` (known currents, start skew and rate difference in both
+       orders); row budget_release at five corners and 8 seeds (``signoff/pending``).

@@ -45,11 +45,7 @@ def dco_frequency(law, drv, cap):
 
 
 def start_delay(time, enable, output, level):
-    """Time from ENABLE's first rise to OUTPUT's first rising edge after it.
-
-    The model's ring rests high and its first rising edge comes 0.75 cycles after it starts, so the
-    delay gives the model's n_start = f*delay - 0.75.
-    """
+    """Time from ENABLE's first rise to OUTPUT's first rising edge after it."""
     starts = measure.crossings(time, enable, level, "rise")
     if starts.size == 0:
         raise measure.MeasurementError("the enable never rises")
@@ -58,6 +54,27 @@ def start_delay(time, enable, output, level):
     if rises.size == 0:
         raise measure.MeasurementError("the DCO gives no rising edge after its enable")
     return float(rises[0] - starts[0])
+
+
+def model_ring(cycles, sharp):
+    """The model ring's output over VDD at CYCLES past its start, as model/frotx_dco.va writes it."""
+    cycles = np.asarray(cycles, float)
+    running = 0.5 * (1 + np.tanh(8 * cycles))
+    return 0.5 * running * (1 + np.tanh(sharp * np.sin(2 * np.pi * cycles)) / np.tanh(sharp))
+
+
+def first_rise(sharp):
+    """Cycles from the model ring's start to its first rise through half the supply.
+
+    The ring rests low and rises at once, so the start offset is a small fraction of a cycle. A fit
+    of n_start takes f*delay less this offset.
+    """
+    cycles = np.linspace(-0.5, 1.0, 150001)
+    above = model_ring(cycles, sharp) >= 0.5
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        raise measure.MeasurementError(f"the model ring never rises at sharpness {sharp}")
+    return float(cycles[index[0] + 1])
 
 
 def edge_delays(time, value, level, sources, direction):

@@ -84,10 +84,12 @@ def judge(time, value, start, stop):
 
 
 def count(time, value, expected_bits, anchors=None, step=5e-12):
-    """RF pulses whose polarity, against the first, follows EXPECTED_BITS; and the windows judged.
+    """RF pulses whose polarity, against the first good one, follows EXPECTED_BITS; and the windows judged.
 
-    Windows are compared from their ANCHORS (the trigger edges), where the free-running DCO has
-    the same phase in every window; without anchors, from the start of their activity.
+    Each window is judged against the bit of its own trigger edge, the last of ANCHORS before it, so
+    a refused window shifts no later bit. The free-running DCO has the same phase at every trigger
+    edge, so windows are compared from their anchors. Without anchors a window's bit is its place
+    among all windows found, and windows are compared from the start of their activity.
     """
     time, value = measure._check(time, value)
     uniform = np.arange(time[0], time[-1], step)
@@ -96,27 +98,29 @@ def count(time, value, expected_bits, anchors=None, step=5e-12):
     for start, stop in segments(uniform, wave):
         lo, hi = max(uniform[0], start - MARGIN[0]), min(uniform[-1], stop + MARGIN[1])
         windows.append(judge(uniform, wave, lo, hi) | {"start": start, "stop": stop})
-    good = [window for window in windows if window["good"]]
-    for window in good:
-        window["anchor"] = window["start"]
+    for place, window in enumerate(windows):
+        window["anchor"], window["edge"] = window["start"], place
         if anchors is not None:
-            before = [anchor for anchor in anchors if anchor <= window["start"]]
+            before = [index for index, anchor in enumerate(anchors) if anchor <= window["start"]]
             if not before:
                 raise measure.MeasurementError(f"window at {window['start']:.4g} s has no trigger before it")
-            window["anchor"] = max(before)
+            window["edge"] = before[-1]
+            window["anchor"] = anchors[before[-1]]
+    good = [window for window in windows if window["good"]]
     pulses = 0
     if good:
         length = int(round(min(w["stop"] - w["anchor"] for w in good) / step))
         first = good[0]
         reference = wave[(uniform >= first["anchor"])][:length]
         period = 1 / first["frequency"]
-        for index, window in enumerate(good):
-            if index >= len(expected_bits):
+        for window in good:
+            if window["edge"] >= len(expected_bits) or first["edge"] >= len(expected_bits):
+                # a window past the burst has no bit to follow, and counts, so that the count is wrong
                 pulses += 1
                 continue
             other = wave[(uniform >= window["anchor"])][:length]
             sign = polarity(reference, other, step, period / 4)
-            wanted = 1 if expected_bits[index] == expected_bits[0] else -1
+            wanted = 1 if expected_bits[window["edge"]] == expected_bits[first["edge"]] else -1
             window["polarity_ok"] = sign == wanted
             pulses += sign == wanted
     return pulses, windows

@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -85,3 +89,23 @@ def test_rejection_error_in_both_orders_and_missing():
     assert model_fit.rejection_error(16.5, 18.5) == pytest.approx(2.0)
     with pytest.raises(measure.MeasurementError):
         model_fit.rejection_error(None, 16.5)
+
+
+def test_first_rise_of_the_model_ring_is_a_small_fraction_of_a_cycle():
+    offset = model_fit.first_rise(4)
+    assert 0.01 < offset < 0.06
+    assert model_fit.model_ring(offset - 0.002, 4) < 0.5 < model_fit.model_ring(offset + 0.002, 4)
+
+
+def test_compiled_model_rises_first_at_f_times_delay(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    subprocess.run(["openvaf", str(root / "model" / "frotx_dco.va"), "-o", str(tmp_path / "frotx_dco.osdi")],
+                   check=True, capture_output=True)
+    deck = tmp_path / "model_dco_start.sp"
+    deck.write_text((root / "tests" / "cases" / "model_dco_start.sp").read_text())
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, text=True)
+    times = dict(re.findall(r"^(enabled|first_rise)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
+    assert set(times) == {"enabled", "first_rise"}, run.stdout
+    frequency = model_fit.dco_frequency((1.5e9, 0.4e9, 0.01), 4, 32)
+    delay = float(times["first_rise"]) - float(times["enabled"])
+    assert frequency * delay - model_fit.first_rise(4) == pytest.approx(0.9, abs=0.01)

@@ -107,3 +107,41 @@ def test_release_step_ahead_of_the_rf_stays_in_the_record():
     found, windows = pulses.count(time, value, [1, 0, 1, 0])
     assert found == 4
     assert all(abs(window["frequency"] - F0) < 20e6 for window in windows)
+
+
+def anchored(signs, missing, spacing=8e-9):
+    """A train whose windows in MISSING send nothing, with the trigger edge of every window."""
+    time = np.arange(0, spacing * (len(signs) + 1), STEP)
+    value = sum(burst(time, spacing * (k + 0.5), sign) for k, sign in enumerate(signs) if k not in missing)
+    return time, value, [spacing * (k + 0.5) - 0.5e-9 for k in range(len(signs))]
+
+
+def test_a_missing_middle_window_shifts_no_later_bit():
+    time, value, triggers = anchored([1, -1, 1, -1], missing={1})
+    found, windows = pulses.count(time, value, [1, 0, 1, 0], anchors=triggers)
+    assert found == 3 and [window["edge"] for window in windows] == [0, 2, 3]
+    time, value, triggers = anchored([-1, 1, -1, 1], missing={2})
+    assert pulses.count(time, value, [0, 1, 0, 1], anchors=triggers)[0] == 3
+
+
+def test_a_missing_first_window_leaves_a_later_reference():
+    time, value, triggers = anchored([1, -1, 1, -1], missing={0})
+    assert pulses.count(time, value, [1, 0, 1, 0], anchors=triggers)[0] == 3
+    time, value, triggers = anchored([1, 1, -1, -1], missing={0})
+    assert pulses.count(time, value, [1, 1, 0, 0], anchors=triggers)[0] == 3
+
+
+def test_a_refused_middle_window_shifts_no_later_bit():
+    time, value, triggers = anchored([1, -1, 1, -1], missing=set())
+    value = value + 0.2 * ((time > 12.3e-9) & (time < 14e-9))
+    found, windows = pulses.count(time, value, [1, 0, 1, 0], anchors=triggers)
+    assert found == 3 and not windows[1]["good"]
+    time, value, triggers = anchored([1, -1, 1, -1], missing=set())
+    value = value + 0.2 * ((time > 20.3e-9) & (time < 22e-9))
+    found, windows = pulses.count(time, value, [1, 0, 1, 0], anchors=triggers)
+    assert found == 3 and not windows[2]["good"]
+
+
+def test_a_wrong_window_after_a_missing_one_is_still_wrong():
+    time, value, triggers = anchored([1, -1, -1, -1], missing={1})
+    assert pulses.count(time, value, [1, 0, 1, 0], anchors=triggers)[0] == 2

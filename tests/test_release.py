@@ -1,81 +1,86 @@
 import numpy as np
 import pytest
 
-from frotx import measure, pwgen
+from frotx import measure, release
 
 VDD = 1.8
-TAU = 60e-12
+CHARGE = 1e-12
 
 
-def record(restores, start=0.9, moved=0.0, stop=12e-9):
-    """pa_en, na and nb for windows ending at END, each node restored DELAY after END with time constant TAU.
+def restore_current(time, begin, tau, charge=CHARGE):
+    """An exponential restore current of CHARGE from BEGIN with time constant TAU: its centroid is BEGIN + TAU."""
+    after = np.clip(time - begin, 0, None)
+    return np.where(time > begin, charge / tau * np.exp(-after / tau), 0.0)
 
-    restores holds (end, na_delay, nb_delay). Both nodes sit at START at pa_en's fall and move together
-    by MOVED over the next 50 ps, as PA units that are not yet off make them, until their restore.
+
+def record(restores, stop=12e-9):
+    """The last group's enable, pc and the two restore currents of windows ending at END.
+
+    restores holds (end, na_begin, na_tau, nb_begin, nb_tau), begins counted from END. pc rises 1.8 ns
+    ahead of each END, so a restore is judged up to the next window's release.
     """
-    time = np.linspace(0, stop, 60001)
-    pa_en = np.zeros_like(time)
-    na = np.full_like(time, VDD)
-    nb = np.zeros_like(time)
-    for end, na_delay, nb_delay in restores:
-        opened = time > end - 2e-9
-        pa_en = np.where(opened, VDD * np.clip((end - time) / 20e-12 + 0.5, 0, 1), pa_en)
-        level = start + moved * np.clip((time - end) / 50e-12, 0, 1)
-        held = start + moved
-        after_a = time - end - na_delay
-        after_b = time - end - nb_delay
-        na = np.where(opened, np.where(after_a > 0, VDD - (VDD - held) * np.exp(-np.clip(after_a, 0, None) / TAU), level), na)
-        nb = np.where(opened, np.where(after_b > 0, held * np.exp(-np.clip(after_b, 0, None) / TAU), level), nb)
-    return time, pa_en, na, nb
+    time = np.linspace(0, stop, 120001)
+    enable, pc = np.zeros_like(time), np.zeros_like(time)
+    na, nb = np.zeros_like(time), np.zeros_like(time)
+    for end, na_begin, na_tau, nb_begin, nb_tau in restores:
+        enable += VDD * ((time > end - 1.5e-9) & (time < end))
+        pc += VDD * ((time > end - 1.8e-9) & (time < end + 0.12e-9))
+        na += restore_current(time, end + na_begin, na_tau)
+        nb += restore_current(time, end + nb_begin, nb_tau)
+    return time, enable, pc, VDD - pc, na, nb
 
 
-def test_known_skew_in_both_orders():
-    for na_delay, nb_delay in ((100e-12, 92e-12), (92e-12, 100e-12)):
-        time, pa_en, na, nb = record([(4e-9, na_delay, nb_delay)])
-        restore, = pwgen.release_skew(time, pa_en, na, nb, VDD)
-        halfway = TAU * np.log(2)
-        assert restore.na_delay == pytest.approx(na_delay + halfway, abs=1e-12)
-        assert restore.nb_delay == pytest.approx(nb_delay + halfway, abs=1e-12)
-        assert restore.skew == pytest.approx(na_delay - nb_delay, abs=0.5e-12)
+def restores(time, enable, pc, pd, na, nb):
+    return release.restores(time, enable, pc, pc, pd, na, nb, VDD)
 
 
-def test_worst_window_is_found_in_either_order():
+def test_centroid_of_a_known_current():
+    time = np.linspace(0, 4e-9, 40001)
+    charge, mean = release.centroid(time, restore_current(time, 1e-9, 80e-12), 0.5e-9, 4e-9)
+    assert charge == pytest.approx(CHARGE, rel=1e-3)
+    assert mean == pytest.approx(1.08e-9, abs=0.2e-12)
+
+
+def test_start_skew_in_both_orders():
+    for na_begin, nb_begin in ((0.15e-9, 0.142e-9), (0.142e-9, 0.15e-9)):
+        found, = restores(*record([(4e-9, na_begin, 60e-12, nb_begin, 60e-12)]))
+        assert found.skew == pytest.approx(na_begin - nb_begin, abs=0.2e-12)
+        assert found.na_charge == pytest.approx(CHARGE, rel=1e-3)
+
+
+def test_rate_difference_in_both_orders():
+    for na_tau, nb_tau in ((60e-12, 40e-12), (40e-12, 60e-12)):
+        found, = restores(*record([(4e-9, 0.15e-9, na_tau, 0.15e-9, nb_tau)]))
+        assert found.skew == pytest.approx(na_tau - nb_tau, abs=0.2e-12)
+
+
+def test_each_restore_ends_at_the_next_release():
+    found = restores(*record([(2e-9, 0.15e-9, 60e-12, 0.15e-9, 60e-12),
+                                      (7e-9, 0.15e-9, 60e-12, 0.15e-9, 60e-12)]))
+    assert [restore.stop for restore in found] == pytest.approx([5.2e-9, 12e-9], abs=2e-11)
+
+
+def test_worst_skew_is_found_in_either_order():
     for first, second in ((3e-12, -9e-12), (-9e-12, 3e-12)):
-        time, pa_en, na, nb = record([(4e-9, 100e-12 + first, 100e-12), (9e-9, 100e-12 + second, 100e-12)])
-        skews = [restore.skew for restore in pwgen.release_skew(time, pa_en, na, nb, VDD)]
-        assert skews == pytest.approx([first, second], abs=0.5e-12)
-        assert max(abs(skew) for skew in skews) == pytest.approx(9e-12, abs=0.5e-12)
+        found = restores(*record([(2e-9, 0.15e-9 + first, 60e-12, 0.15e-9, 60e-12),
+                                          (7e-9, 0.15e-9 + second, 60e-12, 0.15e-9, 60e-12)]))
+        assert [restore.skew for restore in found] == pytest.approx([first, second], abs=0.2e-12)
+        assert release.worst(found) == pytest.approx(-9e-12, abs=0.2e-12)
 
 
-def test_start_value_does_not_move_the_halfway_time():
-    for start in (0.5, 1.3):
-        time, pa_en, na, nb = record([(4e-9, 100e-12, 100e-12)], start=start)
-        restore, = pwgen.release_skew(time, pa_en, na, nb, VDD)
-        assert restore.skew == pytest.approx(0, abs=0.5e-12)
-
-
-def test_origin_takes_the_value_at_the_restore():
-    time, pa_en, na, nb = record([(4e-9, 150e-12, 150e-12)], moved=0.3)
-    moved, = pwgen.release_skew(time, pa_en, na, nb, VDD)
-    assert abs(moved.skew) > 20e-12
-    held, = pwgen.release_skew(time, pa_en, na, nb, VDD, origins=[4.1e-9])
-    assert held.skew == pytest.approx(0, abs=0.5e-12)
-
-
-def test_garbled_records_are_refused():
-    time, pa_en, na, nb = record([(4e-9, 100e-12, 100e-12)])
+def test_garbled_or_missing_records_are_refused():
+    time, enable, pc, pd, na, nb = record([(4e-9, 0.15e-9, 60e-12, 0.15e-9, 60e-12)])
     broken = na.copy()
     broken[5000] = np.nan
     with pytest.raises(measure.MeasurementError):
-        pwgen.release_skew(time, pa_en, broken, nb, VDD)
+        release.restores(time, enable, pc, pc, pd, broken, nb, VDD)
     with pytest.raises(measure.MeasurementError):
-        pwgen.release_skew(time, pa_en, na[:-1], nb, VDD)
+        release.restores(time, enable, pc, pc, pd, na[:-1], nb, VDD)
     with pytest.raises(measure.MeasurementError, match="never falls"):
-        pwgen.release_skew(time, np.zeros_like(time), na, nb, VDD)
-    with pytest.raises(measure.MeasurementError, match="record ends"):
-        cut = time < 4.5e-9
-        pwgen.release_skew(time[cut], pa_en[cut], na[cut], nb[cut], VDD)
+        release.restores(time, np.zeros_like(time), pc, pc, pd, na, nb, VDD)
+    with pytest.raises(measure.MeasurementError, match="no charge"):
+        release.restores(time, enable, pc, pc, pd, na, np.zeros_like(time), VDD)
+    with pytest.raises(measure.MeasurementError, match="no restore"):
+        release.restores(time, enable, pc, np.full_like(pc, VDD), np.zeros_like(pd), na, nb, VDD)
     with pytest.raises(measure.MeasurementError):
-        pwgen.release_skew(time, pa_en, na, np.full_like(time, 0.9), VDD)
-    with pytest.raises(measure.MeasurementError, match="origins"):
-        pwgen.release_skew(time, pa_en, na, nb, VDD, origins=[4.1e-9, 5e-9])
+        release.worst([])

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -31,22 +32,22 @@ def record(delay_rise, delay_fall, inverting, step=0.5e-12):
     return time, source, drive
 
 
-def delays(rise, fall, inverting):
+def phases(rise, fall, inverting):
     time, source, drive = record(rise, fall, inverting)
-    return splitter_post.path_delays(time, source, drive, VDD / 2, 5 * PERIOD, 15 * PERIOD, inverting)
+    return splitter_post.edge_phases(time, source, drive, VDD / 2, 5 * PERIOD, 15 * PERIOD, PERIOD)
 
 
 # SKEW
 def test_equal_paths_read_zero():
-    inverting = delays(150e-12, 150e-12, True)
-    through = delays(150e-12, 150e-12, False)
+    inverting = phases(150e-12, 150e-12, True)
+    through = phases(150e-12, 150e-12, False)
     assert splitter_post.skew(inverting, through, PERIOD) == pytest.approx(0, abs=1.5e-12)
 
 
 @pytest.mark.parametrize("late", [6e-12, -6e-12])
 def test_a_late_inverting_path_reads_its_delay_either_way(late):
-    inverting = delays(150e-12 + late, 150e-12 + late, True)
-    through = delays(150e-12, 150e-12, False)
+    inverting = phases(150e-12 + late, 150e-12 + late, True)
+    through = phases(150e-12, 150e-12, False)
     assert splitter_post.skew(inverting, through, PERIOD) == pytest.approx(6e-12, abs=1.5e-12)
     rising, falling = splitter_post.signed_skews(inverting, through, PERIOD)
     assert rising == pytest.approx(late, abs=1.5e-12) and falling == pytest.approx(late, abs=1.5e-12)
@@ -54,21 +55,98 @@ def test_a_late_inverting_path_reads_its_delay_either_way(late):
 
 @pytest.mark.parametrize("rise, fall", [(158e-12, 150e-12), (150e-12, 158e-12)])
 def test_worst_edge_direction_is_taken_in_both_orders(rise, fall):
-    inverting = delays(rise, fall, True)
-    through = delays(150e-12, 150e-12, False)
+    inverting = phases(rise, fall, True)
+    through = phases(150e-12, 150e-12, False)
     assert splitter_post.skew(inverting, through, PERIOD) == pytest.approx(8e-12, abs=1.5e-12)
 
 
 def test_a_delay_past_one_period_is_not_a_skew():
-    inverting = delays(150e-12 + PERIOD, 150e-12 + PERIOD, True)
-    through = delays(150e-12, 150e-12, False)
+    inverting = phases(150e-12 + PERIOD, 150e-12 + PERIOD, True)
+    through = phases(150e-12, 150e-12, False)
     assert splitter_post.skew(inverting, through, PERIOD) == pytest.approx(0, abs=1.5e-12)
+
+
+def test_the_input_duty_is_not_read_as_skew():
+    """Both outputs at 50 % from a 45 % input: a half-period flip that reads 0."""
+    time = np.arange(0, 20 * PERIOD, 0.5e-12)
+    source = square(time, 0.0, 0.45)
+    through = square(time, 150e-12)
+    inverting = square(time, 150e-12 + PERIOD / 2)
+    found = [splitter_post.edge_phases(time, source, drive, VDD / 2, 5 * PERIOD, 15 * PERIOD, PERIOD)
+             for drive in (inverting, through)]
+    assert splitter_post.skew(*found, PERIOD) == pytest.approx(0, abs=1.5e-12)
 
 
 def test_no_output_edges_fail():
     time, source, _ = record(150e-12, 150e-12, False)
     with pytest.raises(measure.MeasurementError):
-        splitter_post.path_delays(time, source, np.zeros_like(time), VDD / 2, 5 * PERIOD, 15 * PERIOD, False)
+        splitter_post.edge_phases(time, source, np.zeros_like(time), VDD / 2, 5 * PERIOD, 15 * PERIOD, PERIOD)
+
+
+def test_a_stopped_reference_fails():
+    time, source, drive = record(150e-12, 150e-12, False)
+    source[time > 3 * PERIOD] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        splitter_post.edge_phases(time, source, drive, VDD / 2, 5 * PERIOD, 15 * PERIOD, PERIOD)
+
+
+# COMMON MODE
+@pytest.mark.parametrize("low, high", [(0.3, 0.5), (0.5, 0.3)])
+def test_common_mode_is_the_mean_of_the_pair(low, high):
+    """na and nb as square waves of unequal duty: the mean of both, not of either."""
+    time = np.arange(0, 20 * PERIOD, 0.5e-12)
+    na, nb = square(time, 0.0, low), square(time, 40e-12, high)
+    found = splitter_post.common_mode(time, na, nb, 2 * PERIOD, 12 * PERIOD, VDD)
+    assert found == pytest.approx(100 * (low + high) / 2, abs=0.3)
+
+
+def test_common_mode_needs_a_span():
+    time = np.arange(0, 20 * PERIOD, 0.5e-12)
+    with pytest.raises(measure.MeasurementError):
+        splitter_post.common_mode(time, square(time, 0.0), square(time, 0.0), 5 * PERIOD, 5 * PERIOD, VDD)
+
+
+@pytest.mark.parametrize("values, worst", [([47.0, 51.0], 47.0), ([51.0, 47.0], 47.0), ([49.0, 53.5], 53.5),
+                                           ([53.5, 49.0], 53.5)])
+def test_the_polarity_farther_from_half_is_taken(values, worst):
+    assert splitter_post.farthest_from_half(values) == worst
+
+
+def test_no_or_broken_common_mode_fails():
+    with pytest.raises(measure.MeasurementError):
+        splitter_post.farthest_from_half([])
+    with pytest.raises(measure.MeasurementError):
+        splitter_post.farthest_from_half([50.0, math.nan])
+
+
+# RESTORER SETTLING
+def settling_record(duties, step=0.5e-12):
+    """A square wave whose duty takes each of DUTIES for one period."""
+    time = np.arange(0, len(duties) * PERIOD, step)
+    index = np.minimum((time // PERIOD).astype(int), len(duties) - 1)
+    drive = np.where((time % PERIOD) < np.array(duties)[index] * PERIOD, VDD, 0.0)
+    return time, drive
+
+
+@pytest.mark.parametrize("early", [0.30, 0.70])
+def test_settling_ends_at_the_last_period_out_of_band(early):
+    duties = [early] * 10 + [0.52] * 4 + [0.50] * 30
+    time, drive = settling_record(duties)
+    found = splitter_post.settling(time, drive, VDD / 2, 0.0, time[-1], PERIOD, 1.0)
+    assert found == pytest.approx(14 * PERIOD, abs=2e-12)
+
+
+def test_a_settled_drive_reads_its_first_rise():
+    time, drive = settling_record([0.5] * 30)
+    found = splitter_post.settling(time, drive, VDD / 2, 0.0, time[-1], PERIOD, 1.0)
+    assert found == pytest.approx(PERIOD, abs=2e-12)
+
+
+def test_a_drive_that_stops_before_the_window_fails():
+    time, drive = settling_record([0.5] * 30)
+    drive[time > 20 * PERIOD] = VDD
+    with pytest.raises(measure.MeasurementError):
+        splitter_post.settling(time, drive, VDD / 2, 0.0, time[-1], PERIOD, 1.0)
 
 
 # DUTY
