@@ -139,7 +139,8 @@ try:
     for name, (point_drv, point_cap) in neighbours.items():
         f = measure.frequency(ring["time"], ring[name], half, start=RUNNING, cycles=4)
         points.append((point_drv, point_cap, f))
-        starts.append(f * model_fit.start_delay(ring["time"], ring["v(en)"], ring[name], half) - 0.75)
+        starts.append(f * model_fit.start_delay(ring["time"], ring["v(en)"], ring[name], half)
+                      - model_fit.first_rise(SHARP))
     law = model_fit.dco_law(points)
 
     # PA CORE: HOLD RESISTANCES, CAPACITANCES, SWING AGAINST UNITS
