@@ -9,9 +9,9 @@ from frotx import measure, pulse_bench, release  # noqa: E402
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 try:
-    wave = pulse_bench.read(folder / "release.dat", ["v(pa_en0)", "v(pc)", "v(pd)", "i(vsup_pa)", "i(vgnd_pa)"])
+    wave = pulse_bench.read(folder / "release.dat", ["v(pa_en)", "v(pc)", "v(pd)", "i(vsup_pa)", "i(vgnd_pa)"])
     # pre-charge current into na from the core's vdd, pre-discharge current out of nb into its vss
-    found = release.restores(wave["time"], wave["v(pa_en0)"], wave["v(pc)"], wave["v(pc)"], wave["v(pd)"],
+    found = release.restores(wave["time"], wave["v(pa_en)"], wave["v(pc)"], wave["v(pc)"], wave["v(pd)"],
                              -wave["i(vsup_pa)"], wave["i(vgnd_pa)"], vdd)
     if len(found) != 4:
         raise measure.MeasurementError(f"{len(found)} restores, 4 windows fired")
