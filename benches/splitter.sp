@@ -8,18 +8,19 @@ frotx splitter bench: both bpsk paths into the PA core and antenna, then sleep
 .param vdd=1.8
 
 * TIMING
-* Two windows as the pwgen opens them, bpsk high in the first and low in the second. bpsk changes
-* halfway between the first restore and the second release. The DCO-like input stops after the
-* second window and the splitter's sleep current is read at the end.
-.param period=286.172p edge=50p
-.param release1=0.5n spacing=4n lead=0.3n window=2n restore=0.15n
+* Two windows as the pwgen opens them, one pulse period apart, bpsk high in the first and low in
+* the second. bpsk changes halfway between the first restore and the second release. The
+* DCO-like input starts 8 ns ahead of the first release, as it does on wake. It stops after the second
+* window, and the splitter's idle current is read at the end.
+.param period=286.172p edge=50p in_duty=0.5
+.param release1=8n spacing=8n lead=0.3n window=2n restore=0.15n
 .param release2={release1+spacing}
 .param enable1={release1+lead} enable2={release2+lead}
 .param close1={enable1+window} close2={enable2+window}
 .param rest1={close1+restore} rest2={close2+restore}
 .param flip={(rest1+release2)/2}
 .param cycles={floor((rest2+0.5n)/period)}
-.param finish={rest2+2.5n}
+.param finish={rest2+6n}
 
 * SUPPLIES, the splitter on its own source so its current can be read
 vsup vdd 0 {vdd}
@@ -29,7 +30,7 @@ vsplit vdd vdd_split 0
 * DCO-LIKE INPUT
 * A 3494.4 MHz square wave through two inverters sized as the DCO's output buffer, whose edges the
 * splitter is matched for. It ends high, as the DCO stops.
-vclk clk_src 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period} {cycles})
+vclk clk_src 0 pulse({vdd} 0 0 40p 40p {(1-in_duty)*period-40p} {period} {cycles})
 xclk1n clk1 clk_src vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk1p clk1 clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclk2n in clk1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,13 +63,13 @@ xantenna pad vss frotx_antenna
 .option klu
 .tran 1p {finish} 0 4p
 
-.save v(in) v(rf_drv) v(pa_en) v(bpsk) v(pc) v(xpa.na) v(xpa.nb) i(vsplit)
+.save v(in) v(xsp.rfb) v(xsp.mux) v(xsp.d3) v(rf_drv) v(pa_en) v(bpsk) v(pc) v(xpa.na) v(xpa.nb) i(vsplit)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata splitter.dat v(in) v(rf_drv) v(pa_en) v(bpsk) v(pc) v(xpa.na) v(xpa.nb) i(vsplit)
+wrdata splitter.dat v(in) v(xsp.rfb) v(xsp.mux) v(xsp.d3) v(rf_drv) v(pa_en) v(bpsk) v(pc) v(xpa.na) v(xpa.nb) i(vsplit)
 .endc
 
 .end

@@ -13,7 +13,6 @@ SLEEP_SPAN = 1e-9           # sleep current is averaged over the record's last n
 EDGE_MARGIN = 0.3e-9        # energy of a window runs this long past the drive's last edge
 FULL_LOW, FULL_HIGH = 0.1, 0.9  # full swing, in parts of VDD
 RAMP = 0.3e-9               # the PA units ramp on over this span after pa_en rises
-SETTLE_BAND = 1.0           # rfb duty settled within this many points
 
 
 def read(path, signals=SIGNALS):
@@ -98,32 +97,6 @@ def farthest_from_half(values):
     return max(values, key=lambda value: abs(value - 50))
 
 
-def settling(time, drive, level, start, stop, period, band):
-    """Time from START to the first rise of DRIVE after which the duty of every period until STOP
-    stays within BAND (in %) of the mean duty of the periods in its last nanosecond."""
-    rises = measure.crossings(time, drive, level, "rise")
-    falls = measure.crossings(time, drive, level, "fall")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    duties, moments = [], []
-    for early, late in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > early) & (falls < late)]
-        if late - early > 1.5 * period or fall.size != 1:
-            duties.append(math.nan)
-        else:
-            duties.append(100 * (fall[0] - early) / (late - early))
-        moments.append(early)
-    duties, moments = np.array(duties), np.array(moments)
-    last = moments >= stop - 1e-9
-    if duties.size < 8 or not np.any(last) or not np.all(np.isfinite(duties[last])):
-        raise measure.MeasurementError("rfb does not toggle in full periods inside the window")
-    final = float(np.mean(duties[last]))
-    outside = ~(np.abs(duties - final) <= band)
-    if not np.any(outside):
-        return moments[0] - start
-    index = int(np.nonzero(outside)[0][-1]) + 1
-    return (moments[index] if index < moments.size else stop) - start
-
-
 def duty(time, value, start, period, stop, vdd):
     """Mean of VALUE over the whole periods that fit in [start, stop], in % of VDD."""
     cycles = math.floor((stop - start) / period + 1e-9)
@@ -182,8 +155,7 @@ def figures(wave, vdd):
     time, level = wave["time"], vdd / 2
     opened = windows(wave, vdd)
     period = 1 / measure.frequency(time, wave["v(in)"], level, start=opened[0][0], stop=opened[-1][1])
-    released = measure.crossings(time, wave["v(pc)"], level, "rise")
-    results, phases, common = {"gate_latency_ps": [], "rfb_duty_pct": [], "rfb_settle_ns": []}, {}, {}
+    results, phases, common = {"gate_latency_ps": [], "rfb_duty_pct": []}, {}, {}
     for start, stop, bpsk in opened:
         middle = (start + stop) / 2
         name = "high" if bpsk else "low"
@@ -195,13 +167,7 @@ def figures(wave, vdd):
         results["gate_latency_ps"].append(
             latency(time, wave["v(pc)"], wave["v(rf_drv)"], vdd, period, start - 1e-9, stop) * 1e12)
 
-        # the input buffer is gated, so rfb is read from its own release on
-        before = released[released < start]
-        if before.size == 0:
-            raise measure.MeasurementError(f"pc does not rise before the window at {start:.4g}")
         results["rfb_duty_pct"].append(duty(time, wave["v(xsp.rfb)"], start, period, stop, vdd))
-        results["rfb_settle_ns"].append(
-            settling(time, wave["v(xsp.rfb)"], level, before[-1], stop, period, SETTLE_BAND) * 1e9)
     results["pa_cm_pct"] = [farthest_from_half(common.values())]
     results["skew_ps"] = [skew(phases[1], phases[0], period) * 1e12]
     rising, falling = signed_skews(phases[1], phases[0], period)

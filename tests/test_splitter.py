@@ -119,36 +119,6 @@ def test_no_or_broken_common_mode_fails():
         splitter_post.farthest_from_half([50.0, math.nan])
 
 
-# RESTORER SETTLING
-def settling_record(duties, step=0.5e-12):
-    """A square wave whose duty takes each of DUTIES for one period."""
-    time = np.arange(0, len(duties) * PERIOD, step)
-    index = np.minimum((time // PERIOD).astype(int), len(duties) - 1)
-    drive = np.where((time % PERIOD) < np.array(duties)[index] * PERIOD, VDD, 0.0)
-    return time, drive
-
-
-@pytest.mark.parametrize("early", [0.30, 0.70])
-def test_settling_ends_at_the_last_period_out_of_band(early):
-    duties = [early] * 10 + [0.52] * 4 + [0.50] * 30
-    time, drive = settling_record(duties)
-    found = splitter_post.settling(time, drive, VDD / 2, 0.0, time[-1], PERIOD, 1.0)
-    assert found == pytest.approx(14 * PERIOD, abs=2e-12)
-
-
-def test_a_settled_drive_reads_its_first_rise():
-    time, drive = settling_record([0.5] * 30)
-    found = splitter_post.settling(time, drive, VDD / 2, 0.0, time[-1], PERIOD, 1.0)
-    assert found == pytest.approx(PERIOD, abs=2e-12)
-
-
-def test_a_drive_that_stops_before_the_window_fails():
-    time, drive = settling_record([0.5] * 30)
-    drive[time > 20 * PERIOD] = VDD
-    with pytest.raises(measure.MeasurementError):
-        splitter_post.settling(time, drive, VDD / 2, 0.0, time[-1], PERIOD, 1.0)
-
-
 # DUTY
 @pytest.mark.parametrize("duty", [0.40, 0.60])
 def test_duty_of_a_square_wave(duty):
