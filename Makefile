@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer seq-tb flow model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
+.PHONY: all deps sequencer seq-tb flow model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
 
 all: sequencer model
 
@@ -42,15 +42,19 @@ build/layout/frotx_pa_core.gds: layout/frotx_pa_core.tcl
 layout-png: build/layout/frotx_pa_core.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/render_layout.py $< doc/pa_core_layout.png
 
+# PYTHON PACKAGES for the post scripts, plots and tests
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # MAIN JOB: one burst at tt, its figures and its spectrum
-tt: sequencer
+tt: deps sequencer layout
 	signoff sim signoff/frotx.toml burst --corner tt --out build/signoff/frotx.sim.burst
 	PYTHONPATH=. $(PYTHON) scripts/plot_burst.py build/signoff/frotx.sim.burst/spec/burst/tt build/plots/burst_tt.png
 
 # TESTS: measurement code, then sign-off of every configuration
 test: pytest signoff
 
-pytest:
+pytest: deps
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 signoff: sequencer model layout
@@ -59,7 +63,7 @@ signoff: sequencer model layout
 # LONG RUNS, outside CI
 CORNER ?= tt
 JOBS ?= 4
-sweeps:
+sweeps: layout
 	signoff sim benches/extra.toml dco_sweep --corner $(CORNER)
 
 # The model's capacitor-mismatch sweep and long PRBS burst at each corner, written to doc/
@@ -71,25 +75,25 @@ model-sweeps: sequencer model layout
 	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py build/signoff/model_sweeps $(MODEL_CORNERS) "commit $(MODEL_TREE)"
 
 # A miss makes signoff sim exit 1; the table that follows lists every point, misses included.
-crossings: sequencer
+crossings: sequencer layout
 	-signoff sim benches/extra.toml pulse release --corner sf,fs --at vdd=1.71,1.89 --at temp=-40,85 \
 		--samples 0 --out build/signoff/crossings -j $(JOBS)
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings > doc/crossings.md
 
-idle-table: sequencer
+idle-table: sequencer layout
 	signoff sim benches/extra.toml idle --corner ff_hot,tt --out build/signoff/idle -j 2
 
-step-check:
+step-check: layout
 	signoff sim benches/extra.toml pulse --corner tt --at max_step=4e-12,2e-12 --out build/signoff/step_check -j 2
 
-pwgen-check:
+pwgen-check: layout
 	signoff sim benches/extra.toml pwgen_check --corner $(CORNER)
 
 # DATASHEET CURVES
 .PHONY: dco-curves pulse-curve
 # Each corner of the full sweep takes about half an hour of one core.
 DCO_CORNERS ?= tt,ss_cold,ff_cold
-dco-curves:
+dco-curves: layout
 	signoff sim benches/extra.toml dco_sweep --corner $(DCO_CORNERS) --out build/signoff/dco_curves -j 2
 	PYTHONPATH=. $(PYTHON) scripts/plot_dco.py build/signoff/dco_curves doc/dco_tuning.png $(DCO_CORNERS)
 
