@@ -233,19 +233,17 @@ from the waveforms, R13 to R18 from the netlists and benches.
      - A rectangular window stops na and nb wherever the RF leaves them, so the worst of eight
        trigger phases sat at about 15.5 dB, the ceiling of the rectangular design.
      - high
-     - Shaped envelope: four enable groups (unit7, unit6, unit5 with unit4, unit3 to unit0),
-       about 150 ps apart at each end of the window; the pulse width is the groups' windows
-       weighted by their unit counts. The rectangular mode stays behind the shape pin.
-     - Rows band_rejection, window_short and window_long at five corners on the shaped pulse,
-       mismatch_loss over 16 seeds; ``make rect`` for the rectangular mode.
+     - A shaped envelope of four enable groups, about 150 ps apart at each end of the window, is
+       built but not landed: it read 20.1 to 25.7 dB where its windows came to rest, and it
+       raised the burst's energy over 100 pJ a pulse (``doc/failures/shaped_pulse.md``).
+     - Listed in ``signoff/pending`` (shaped_pulse).
    * - R23
      - bpsk turns a duty D at the splitter input into D and 1-D at the PAs, so the mean of
        (na+nb)/2 differed between the two polarities by 10 to 15 points of VDD.
      - high
-     - Matched paths in the splitter (a complementary pair whose crossings are pulled together,
-       and a NAND mux that both polarities pass alike). The duty error that reaches the split
-       from the DCO and the input buffer is not corrected yet.
-     - Project row pa_cm at five corners and 8 seeds (``signoff/pending`` while it misses).
+     - Not fixed in the landed design. Matched splitter paths and a duty-restoring loop were
+       tried (``doc/failures/splitter_matched_paths.md``, ``doc/failures/splitter_duty_restorer.md``).
+     - Project row pa_cm at five corners and 8 seeds, listed in ``signoff/pending``.
    * - R24
      - The pa_duty row read each PA node alone, although the antenna sees only the pair's mean.
      - medium
@@ -257,7 +255,7 @@ from the waveforms, R13 to R18 from the netlists and benches.
      - high
      - The release figure is the difference between the charge centroids of the pre-charge
        current into na and the pre-discharge current out of nb, read from the PA core's own
-       supplies from the start of the restore to the next release. The rates are not matched
+       supplies from the restore's first edge to the next release. The rates are not matched
        yet.
      - ``tests/test_release.py`` (known currents, start skew and rate difference in both
-       orders); row budget_release at five corners and 8 seeds (``signoff/pending``).
+       orders); row budget_release at five corners and 8 seeds, listed in ``signoff/pending``.

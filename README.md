@@ -45,9 +45,12 @@ core, which is simulated as extracted from its layout (Magic, capacitance only).
 model and of the sequencer are in their own tables below. The figures in the table come from
 `signoff run signoff/frotx.toml` on the tree of commit 5579199, one run a corner and bench, with the
 budget rows over their 8 seeds and the mismatch bench over its 16. That run was stopped after the
-spec benches, before the model bench and the faults; the release rows at ff_cold and ff_hot come
-from `signoff sim` of the release bench on the same tree, and the capacitor mismatch from the
-clean-clone run of 3788c99 (the PA core is unchanged). The burst at ff_cold comes from the clean-clone CI run of the same commit. Each corner's DCO and bias codes were trimmed by
+spec benches, before the model bench and the faults. The capacitor mismatch comes from the
+clean-clone run of 3788c99 (the PA core is unchanged), and the burst at ff_cold from the clean-clone
+CI run of 5579199. The burst at ss, the pair mean, the splitter skew and the release skew come from
+`signoff sim` of their benches on the tree of commit 2b414e3, whose circuits are those of 5579199
+but whose burst counter, splitter skew and release skew are measured anew (see below). Each
+corner's DCO and bias codes were trimmed by
 the bench at that corner, inside the run that it measures. Rows that miss are in `signoff/pending`
 with their reasons.
 
@@ -62,15 +65,15 @@ with their reasons.
 | band rejection, worst of 8 windows (dB) | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
 | windows that come to rest, of 8 | 8 | 8 | 8 | 5 | 8 | 8 |
 | trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.991-1.992 | 2.007-2.008 | 2.014-2.014 | 2.002-2.003 |
-| pulses of a four-pulse burst | 4 | 4 | 1 | 1 | 4 | 4 |
+| pulses of a four-pulse burst | 4 | 4 | 2 | 2 | 4 | 4 |
 | energy per pulse, burst with wake (pJ) | <= 100 | 94.4 | | | | |
 | idle current after a burst, with the sequencer (uA) | <= 5 | 0.06 | 0.04 | 0.41 | 0.05 | 2.80 |
 | idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 2.27 |
 | extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
 | the same with the line started opposite to trig | 0 | | 0 | | | 0 |
-| PA node duty, na and nb, 8 seeds (% of VDD) | 47-53 | 21.1-70.8 | 15.1-89.8 | no figure | 28.6-39.7 | 29.9-56.3 |
-| splitter skew, 8 seeds (ps) | <= 10 | 34.7-43.2 | 40.2-74.5 | no figure | 20.4-23.7 | 28.9-33.0 |
-| release skew, 8 seeds (ps) | <= 10 | 87-129 | 152-191 | 138-172 | 93-123 | 39-115 |
+| pair mean (na+nb)/2, worse polarity, 8 seeds (% of VDD) | 47.5-52.5 | 32.8-39.9 | 39.9-48.5 | no figure | 30.4-34.3 | 35.0-39.7 |
+| splitter skew, 8 seeds (ps) | <= 10 | 31.8-45.9 | 34.2-76.7 | no figure | 15.5-21.9 | 24.9-33.0 |
+| release skew, charge centroids, 8 seeds (ps) | <= 10 | 111-223 | 116-247 | 231-382 | 64-167 | 45-83 |
 | capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.054 | 0.003-0.053 | 0.003-0.053 | 0.003-0.054 | 0.003-0.054 |
 | mismatch loss, 16 seeds at tt (dB) | <= 4 | -4.97 to 1.41 | | | | |
 | trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.023 | | | | |
@@ -78,10 +81,14 @@ with their reasons.
 
 At ss_hot three of the eight windows (bpsk low) end 3.0 to 3.5 mV from rest 1.7 ns after pa_en's
 fall, against 1 % of the peak, so band rejection is not measured there. The five that come to rest
-read 16.4 to 20.9 dB. The burst at ss counts one pulse of four although every window carries RF, for
-the reasons given in `signoff/pending`. At ss_hot the splitter bench's DCO-like input gives no
+read 16.4 to 20.9 dB. The burst at ss counts two pulses of four. Each window is judged against
+the PRBS bit of its own trigger edge, and the windows of one polarity are not at rest within the
+counter's margin, although they carry 553 to 612 mVpp of RF (`signoff/pending`). At ss_hot the splitter bench's DCO-like input gives no
 full-swing period at the PA input, so the splitter rows have no figure there. The splitter is the
-fourth round of the drive path (`doc/failures/ss_corners.md`). Every mismatch sample's rejection
+fourth round of the drive path (`doc/failures/ss_corners.md`). The pair mean row (pa_cm) reads the
+mean of (na+nb)/2 over the window's flat part in each bpsk polarity and reports the one farther from
+50 %. The release skew is the difference between the charge centroids of the pre-charge current into
+na and the pre-discharge current out of nb, read from the PA core's own supplies. Every mismatch sample's rejection
 is held against its matched die, which reads 15.5 dB as the tt pulse run does.
 
 The idle current by block, 50 to 100 ns after a burst (`make idle-table` on commit 5579199), against
@@ -112,6 +119,17 @@ The worst rejection moved from 16.52 to 16.45 dB, inside the 0.3 dB that the ste
 1.71 V (13.96 dB at sf and -40 C, 12.79 dB at fs and 85 C, and at sf and 85 C the second bpsk
 polarity's windows did not come to rest). The release skew missed at all eight, as at the corners.
 
+### Shaped pulse, not landed
+
+The rectangular window sits at its ceiling of about 15.5 dB, because it stops the PA nodes wherever
+the RF leaves them. A shaped envelope of four enable groups, about 155 ps apart at each end of the
+window, was built and run in the whole transmitter with the PA core extracted, but it is not in
+this tree. Where its windows came to rest it read 20.1 to 25.7 dB worst of eight, against 15.5 to
+16.7 dB for the rectangular window. It did not land because the splitter, which toggles the PA input
+through the longer released interval, raised the energy per pulse at tt to 102 to 122 pJ against
+the 100 pJ limit, and because one bpsk polarity did not come to rest at ss_cold or ss_hot with every
+splitter tried. The runs and figures are in `doc/failures/shaped_pulse.md`.
+
 ### Model and sequencer
 
 The Verilog-A model (`model/`, for OpenVAF) is fitted at each corner by the model bench from its own
@@ -121,6 +139,10 @@ block runs and compared with a transistor pulse of its own at the same codes
 fourth-round splitter. The clean-clone CI run of 5579199, with that splitter, printed
 model.rej_err_db of 1.05 dB at tt, 0.14 dB at ff_cold and 0.48 dB at ff_hot, and none at ss: at
 ss_cold the transistor pulse read 15.85 dB but 7 of the model's 8 windows did not come to rest.
+Those fits assumed that the model ring first rises 0.75 cycles after its start. It rises 0.03 cycles
+after it, so the start offset is now taken from the model ring's own first rise, and a pytest case
+runs the compiled model to check it. `signoff sim signoff/frotx.toml model` at the five corners on the tree of commit 2b414e3 gives 0.30 dB at tt, 1.51 dB at ff_cold and 1.11 dB
+at ff_hot, and again none at ss.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

@@ -141,7 +141,12 @@ Transistor figures come from `signoff run signoff/frotx.toml` on the tree of com
 every block as its schematic with the floorplan's wire loads and the PA core extracted from its
 layout. The capacitor rows come from the clean-clone run of 3788c99 (the PA core is unchanged), and
 the burst at ff_cold from the clean-clone CI run of 5579199. Model figures come from `make model-sweeps` on the tree
-committed as 4279d4c, before the fourth-round splitter. Rows that miss are listed with their reasons in `signoff/pending`.
+committed as 4279d4c, before the fourth-round splitter. The burst at ss, the model agreement, the
+splitter skew and the release skew come from `signoff sim` of their benches on the tree of commit
+2b414e3, which judges each burst window against its own trigger edge, takes the model's start offset
+from its own first rise, reads the splitter skew from the input's rising edges and the release skew
+from the charge centroids of the two restore currents. Rows that miss are listed with their reasons
+in `signoff/pending`.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -152,19 +157,21 @@ committed as 4279d4c, before the fourth-round splitter. Rows that miss are liste
 | swing, all units (mV) | extracted core | >= 400 | 763 | 570 | 498 | 986 | 897 |
 | band rejection, worst of 8 (dB) | extracted core | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
 | band rejection (dB) | model | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
-| model against transistors (dB) | model | <= 3 | 1.11 | not measured | not measured | 0.25 | 0.07 |
-| pulses of a four-pulse burst | extracted core | 4 | 4 | 1 | 1 | 4 | 4 |
+| model against transistors (dB) | model | <= 3 | 0.30 | not measured | not measured | 1.51 | 1.11 |
+| pulses of a four-pulse burst | extracted core | 4 | 4 | 2 | 2 | 4 | 4 |
 | energy per pulse, with wake (pJ) | extracted core | <= 100 | 94.4 | | | | |
 | idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 2.30 |
 | capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
 | mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.41 | | | | |
-| splitter skew, 8 seeds (ps) | extracted core | <= 10 | 43.2 | 74.5 | no figure | 23.7 | 33.0 |
-| release skew, 8 seeds (ps) | extracted core | <= 10 | 129 | 191 | 172 | 123 | 115 |
+| splitter skew, 8 seeds (ps) | extracted core | <= 10 | 45.9 | 76.7 | no figure | 21.9 | 33.0 |
+| pair mean (na+nb)/2, worse polarity, 8 seeds (% of VDD) | extracted core | 47.5-52.5 | 32.8 | 39.9 | no figure | 30.4 | 35.0 |
+| release skew, charge centroids, 8 seeds (ps) | extracted core | <= 10 | 223 | 247 | 382 | 167 | 83 |
 
 The splitter drives the PA input rail to rail at every corner. At ss_hot three of the eight windows
 end just outside 1 % of their peak 1.7 ns after pa_en's fall, so band rejection is not measured there,
-and the five that come to rest read 16.4 to 20.9 dB. A burst at ss counts one pulse of four although
-every window carries 502 to 612 mVpp of RF (`signoff/pending`). The splitter's two paths differ by
+and the five that come to rest read 16.4 to 20.9 dB. A burst at ss counts two pulses of four,
+because the windows of one polarity are not at rest within the counter's margin although every
+window carries 502 to 612 mVpp of RF (`signoff/pending`). The splitter's two paths differ by
 20 to 75 ps in their falling edge, because the inverting path has one stage more, and the release
 skew misses at every corner (`doc/failures/ss_corners.md`, `doc/failures/release_skew.md`). These
 rows stand unmet after their recorded attempts.
