@@ -290,3 +290,10 @@ were started on a clean clone of it: frotx_pa_core ended SIGNOFF PASS, and the f
 not finished when this record was written. The 30 minutes that CI aims at
 were not met.
 
+
+The clean-clone `.ci/run` of commit cc8b080, with an empty HOME on an 8-core machine, passed (exit 0)
+in 3832 s, while one `make tt` ran beside it. pytest passed (143 tests). frotx ended SIGNOFF OPEN:
+its spec group passed 28 of 34 items in 3026 s and its faults group 3 of 4 in 786 s, every failing
+item on the pending list. frotx_pa_core ended SIGNOFF PASS. `make tt` on another clean clone of the
+same commit, with an empty HOME, built the sequencer and the layout and sent 4 pulses of 4 at tt with
+94.37 pJ a pulse. The 30 minutes that CI aims at were not met.
