@@ -61,7 +61,7 @@ xor_dco seq_dco_en dco_src vss vss vdd vdd dco_en sky130_fd_sc_hd__or2_4
 xor_tgl seq_pulse_tgl tgl_src vss vss vdd vdd pulse_tgl sky130_fd_sc_hd__or2_4
 xbuf_bpsk seq_bpsk vss vss vdd vdd bpsk sky130_fd_sc_hd__buf_4
 
-.save v(vdd) i(vsup) v(pad) v(bpsk) v(pulse_tgl) v(seq_pulse_tgl) v(seq_busy) v(seq_start) v(xtx.rf) v(xtx.pa_en)
+.save v(vdd) i(vsup) v(pad) v(bpsk) v(pulse_tgl) v(seq_pulse_tgl) v(seq_busy) v(seq_start) v(xtx.rf) v(xtx.pa_en) v(xtx.pc)
 
 .control
 set wr_singlescale
@@ -81,7 +81,7 @@ let trim_stop = 207.961e-9
 .control
 resume
 let trim_mhz = f_dco / 1e6
-wrdata burst.dat v(pad) i(vsup) v(bpsk) v(pulse_tgl) v(seq_pulse_tgl) v(seq_busy) v(seq_start)
+wrdata burst.dat v(pad) i(vsup) v(bpsk) v(pulse_tgl) v(seq_pulse_tgl) v(seq_busy) v(seq_start) v(xtx.pa_en) v(xtx.pc)
 echo "trim_drv = $&drv"
 echo "trim_cap = $&cap"
 echo "trim_bias = $&code"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from frotx import leakage, measure, prbs, pulse_bench, pulses  # noqa: E402
+from frotx import leakage, measure, prbs, psd, pulse_bench, pulses  # noqa: E402
 
 N_PULSES = 4
 IDLE = 100e-9
@@ -14,7 +14,7 @@ half = vdd / 2
 
 try:
     wave = pulse_bench.read(folder / "burst.dat", ["v(pad)", "i(vsup)", "v(bpsk)", "v(pulse_tgl)", "v(seq_pulse_tgl)",
-                                                   "v(seq_busy)", "v(seq_start)"])
+                                                   "v(seq_busy)", "v(seq_start)", "v(xtx.pa_en)", "v(xtx.pc)"])
     # The trim searches run ahead of start_tx in the same transient: judge only what follows it.
     starts = measure.crossings(wave["time"], wave["v(seq_start)"], half, "rise")
     if starts.size != 1:
@@ -34,6 +34,9 @@ try:
         print(f"window{index}: start {window['start'] * 1e9:.3f} ns, {window['crossings']} crossings, "
               f"{window['vpp'] * 1e3:.0f} mVpp, {window['frequency'] / 1e6:.0f} MHz, "
               f"{'pulse' if window['good'] else 'not a pulse'}, polarity {window.get('polarity_ok', '-')}")
+
+    # BAND REJECTION OF EACH WINDOW, on the pulse bench's record span
+    rejections, _, unrested = pulse_bench.rejections(wave, vdd, N_PULSES)
 
     # BPSK AS DRIVEN, sampled from 0.5 to 2 ns after each trigger, against the reference PRBS
     if triggers.size != N_PULSES:
@@ -57,6 +60,15 @@ try:
 except measure.MeasurementError as error:
     sys.exit(f"sequencer leakage: {error}")
 
+for line in unrested:
+    print(line)
+for index, value in enumerate(rejections):
+    if value is not None:
+        print(f"rej_window{index}_db = {value:.5g}")
+if unrested:
+    print("band_rej_db is not measured: a window did not come to rest")
+else:
+    print(f"band_rej_db = {psd.worst(rejections):.5g}")
 print("pulses =", found)
 print("windows =", len(windows))
 print("triggers =", triggers.size)

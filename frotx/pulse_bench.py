@@ -37,12 +37,12 @@ def bpsk_changes_while_released(time, bpsk, pc, level):
     return sum(1 for change in changes if any(start <= change <= end for start, end in released))
 
 
-def spans(wave, vdd):
-    """pa_en's (start, end) of each of the eight windows, and the (first, last) time of its record."""
+def spans(wave, vdd, count=WINDOWS):
+    """pa_en's (start, end) of each of COUNT windows, and the (first, last) time of its record."""
     time = wave["time"]
     opened = measure.windows(time, wave["v(xtx.pa_en)"], vdd / 2)
-    if len(opened) != WINDOWS:
-        raise measure.MeasurementError(f"pa_en opened {len(opened)} windows, {WINDOWS} fired")
+    if len(opened) != count:
+        raise measure.MeasurementError(f"pa_en opened {len(opened)} windows, {count} fired")
     following = [start for start, _ in opened[1:]] + [time[-1] + BEFORE]
     result = []
     for index, ((start, end), after) in enumerate(zip(opened, following)):
@@ -54,21 +54,29 @@ def spans(wave, vdd):
     return result
 
 
+def rejections(wave, vdd, count=WINDOWS):
+    """Band rejection and main frequency of each of COUNT windows (None where a record is refused),
+    with a line for each refused window."""
+    time, pad = wave["time"], wave["v(pad)"]
+    found, mains, unrested = [], [], []
+    for index, ((start, _), (first, last)) in enumerate(spans(wave, vdd, count)):
+        cut, value = pulses.record(time, pad, first, last)
+        try:
+            found.append(psd.band_rejection(cut, value))
+            mains.append(psd.main_frequency(cut, value))
+        except psd.RecordError as error:
+            unrested.append(f"window {index} at {start * 1e9:.3f} ns: {error}")
+            found.append(None)
+    return found, mains, unrested
+
+
 def figures(wave, vdd):
     """Figures of the eight windows of WAVE (time, v(pad), v(xtx.pa_en), v(xtx.pc), v(bpsk))."""
     time, pad = wave["time"], wave["v(pad)"]
     half = vdd / 2
-    windowed = spans(wave, vdd)
-    opened = [window for window, _ in windowed]
-    rejections, swings, mains, unrested = [], [], [], []
-    for index, ((start, _), (first, last)) in enumerate(windowed):
-        cut, value = pulses.record(time, pad, first, last)
-        try:
-            rejections.append(psd.band_rejection(cut, value))
-            mains.append(psd.main_frequency(cut, value))
-        except psd.RecordError as error:
-            unrested.append(f"window {index} at {start * 1e9:.3f} ns: {error}")
-            rejections.append(None)
+    opened = [window for window, _ in spans(wave, vdd)]
+    measured, mains, unrested = rejections(wave, vdd)
+    swings = []
     frequency = float(np.mean(mains)) if mains else psd.IN_BAND[0]
     for start, end in opened:
         swings.append(rf_swing(time, pad, start, end, 1 / frequency))
@@ -84,6 +92,6 @@ def figures(wave, vdd):
     if mains:
         result["f_ghz"] = frequency / 1e9
     if not unrested:
-        result["band_rej_db"] = psd.worst(rejections)
-    result.update({f"rej_window{index}_db": value for index, value in enumerate(rejections) if value is not None})
+        result["band_rej_db"] = psd.worst(measured)
+    result.update({f"rej_window{index}_db": value for index, value in enumerate(measured) if value is not None})
     return result, unrested

@@ -127,3 +127,36 @@ def test_spans_refuse_a_window_without_its_rest():
     wave = eight_windows([2e-9] * 8, spacing=4e-9)
     with pytest.raises(measure.MeasurementError):
         pulse_bench.spans(wave, VDD)
+
+
+def with_step(wave, index, spacing=8.013e-9, step=0.1):
+    """WAVE with the common-mode steps of an unbalanced pair added at the edges of window INDEX."""
+    time = wave["time"]
+    start, width = 2e-9 + index * spacing, 2e-9
+    edges = step * np.exp(-(time - start) / 80e-12) * (time >= start)
+    edges -= step * np.exp(-(time - start - width) / 80e-12) * (time >= start + width)
+    wave["v(pad)"] = wave["v(pad)"] + edges
+    return wave
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_rejections_of_a_burst_find_its_unbalanced_window(index):
+    wave = with_step(eight_windows([2e-9] * 4), index)
+    found, mains, unrested = pulse_bench.rejections(wave, VDD, 4)
+    assert not unrested and len(found) == 4 and len(mains) == 4
+    assert min(range(4), key=lambda position: found[position]) == index
+    assert max(found) - min(found) > 6
+
+
+def test_rejections_need_the_burst_window_count():
+    with pytest.raises(measure.MeasurementError):
+        pulse_bench.rejections(eight_windows([2e-9] * 3), VDD, 4)
+
+
+def test_rejections_refuse_a_truncated_window():
+    wave = eight_windows([2e-9] * 4)
+    time = wave["time"]
+    cut = (time > 2e-9 + 8.013e-9 + 2.2e-9) & (time < 2e-9 + 8.013e-9 + 4.5e-9)
+    wave["v(pad)"][cut] = 0.3  # the second window's tail held away from rest
+    found, _, unrested = pulse_bench.rejections(wave, VDD, 4)
+    assert found[1] is None and len(unrested) == 1
