@@ -259,3 +259,10 @@ from the waveforms, R13 to R18 from the netlists and benches.
        yet.
      - ``tests/test_release.py`` (known currents, start skew and rate difference in both
        orders); row budget_release at five corners and 8 seeds, listed in ``signoff/pending``.
+   * - R26
+     - At ss_hot the driver's duty gain of 2.4 or more turns mismatch into a runaway drive in one
+       polarity, and a burst at ff, 85 C and 1.71 V reads 14.9 dB.
+     - high
+     - Not fixed. Three splitter attempts are recorded (``doc/failures/duty_gain_ss_hot.md``).
+     - Project rows mismatch_loss_ss_hot and band_rejection_burst_ff_low_supply, listed in
+       ``signoff/pending``.

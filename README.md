@@ -51,8 +51,10 @@ CI run of 5579199. The burst at ss, the pair mean, the splitter skew and the rel
 `signoff sim` of their benches on the tree of commit 2b414e3, whose circuits are those of 5579199
 but whose burst counter, splitter skew and release skew are measured anew (see below). Each
 corner's DCO and bias codes were trimmed by
-the bench at that corner, inside the run that it measures. Rows that miss are in `signoff/pending`
-with their reasons.
+the bench at that corner, inside the run that it measures. Band rejection under mismatch at ss_hot
+and at ff_hot with the supply at 1.71 V comes from `signoff sim` of the mismatch, pulse and burst
+benches on commit 11d8c4f, whose circuits are those of 5579199. Rows that miss are in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -65,7 +67,7 @@ with their reasons.
 | band rejection, worst of 8 windows (dB) | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
 | windows that come to rest, of 8 | 8 | 8 | 8 | 5 | 8 | 8 |
 | trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.991-1.992 | 2.007-2.008 | 2.014-2.014 | 2.002-2.003 |
-| pulses of a four-pulse burst | 4 | 4 | 2 | 2 | 4 | 4 |
+| pulses of a four-pulse burst | 4 | 4 | 4 fire, 2 counted | 4 fire, 2 counted | 4 | 4 |
 | energy per pulse, burst with wake (pJ) | <= 100 | 94.4 | | | | |
 | idle current after a burst, with the sequencer (uA) | <= 5 | 0.06 | 0.04 | 0.41 | 0.05 | 2.80 |
 | idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 2.27 |
@@ -76,14 +78,17 @@ with their reasons.
 | release skew, charge centroids, 8 seeds (ps) | <= 10 | 111-223 | 116-247 | 231-382 | 64-167 | 45-83 |
 | capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.054 | 0.003-0.053 | 0.003-0.053 | 0.003-0.054 | 0.003-0.054 |
 | mismatch loss, 16 seeds at tt (dB) | <= 4 | -4.97 to 1.41 | | | | |
+| band rejection under mismatch, 8 seeds at ss_hot (dB) | loss <= 4 | | | not measured, 15.7-18.1 on the 4 samples at rest | | |
+| band rejection at 1.71 V, pulse bench and burst (dB) | >= 15 | | | | | 15.6 and 14.9 |
 | trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.023 | | | | |
 | trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 49, 15 | 1, 31, 19 |
 
 At ss_hot three of the eight windows (bpsk low) end 3.0 to 3.5 mV from rest 1.7 ns after pa_en's
 fall, against 1 % of the peak, so band rejection is not measured there. The five that come to rest
-read 16.4 to 20.9 dB. The burst at ss counts two pulses of four. Each window is judged against
-the PRBS bit of its own trigger edge, and the windows of one polarity are not at rest within the
-counter's margin, although they carry 553 to 612 mVpp of RF (`signoff/pending`). At ss_hot the splitter bench's DCO-like input gives no
+read 16.4 to 20.9 dB. In the burst at ss all four windows fire, each with RF in the channel and
+the right polarity, but the counter counts two of them. Each window is judged against the PRBS bit
+of its own trigger edge, and the counter refuses the windows of one polarity, which carry 553 to
+612 mVpp of RF but are not at rest within its 1.5 ns margin (`signoff/pending`). At ss_hot the splitter bench's DCO-like input gives no
 full-swing period at the PA input, so the splitter rows have no figure there. The splitter is the
 fourth round of the drive path (`doc/failures/ss_corners.md`). The pair mean row (pa_cm) reads the
 mean of (na+nb)/2 over the window's flat part in each bpsk polarity and reports the one farther from
@@ -236,8 +241,13 @@ The clock must be stopped by the user while busy is low and restarted before sta
 asserted. The sequencer's clock tree would otherwise draw several microamps in sleep, more than
 the idle budget allows.
 
-DCO and bias codes are trimmed by the microcontroller at its own temperature and supply; the
-benches do the same (DCO code nearest 3494.4 MHz, then the bias code for a 2.00 ns window).
+DCO and bias codes are trimmed by the microcontroller at its own temperature and supply, as the
+benches do. The drive level whose frequency at cap code 32 is nearest 3494.4 MHz is kept first,
+then the cap code nearest 3494.4 MHz at that level, then the bias code for a 2.00 ns window.
+Several codes lie within a few MHz of the channel and band rejection differs between them, so
+this rule is part of the interface. A trim holds only at the temperature and supply where it was
+made, and must be repeated before a burst once either has moved. Codes kept from 27 C and 1.8 V
+leave the channel at -40 C at either end of the supply range.
 
 ## Repository
 

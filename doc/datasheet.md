@@ -52,8 +52,12 @@ The burst sequencer (frotx_seq) drives bias_en, dco_en, pulse_tgl and bpsk of th
 
 The clock must be stopped by the user while busy is low and restarted before start_tx is
 asserted, because the sequencer's clock tree would otherwise draw several microamps in sleep. The
-DCO and bias codes are trimmed by the microcontroller at its own temperature and supply, to the DCO
-code nearest 3494.4 MHz and then to the bias code that gives a 2.00 ns window.
+DCO and bias codes are trimmed by the microcontroller at its own temperature and supply. It keeps
+the drive level whose frequency at cap code 32 is nearest 3494.4 MHz, then the cap code nearest
+3494.4 MHz at that level, then the bias code that gives a 2.00 ns window. Band rejection differs
+between codes a few MHz apart, so the figures here hold for this rule. A trim holds only at the
+temperature and supply where it was made, and must be repeated before a burst once either has
+moved. Codes kept from 27 C and 1.8 V leave the channel at -40 C at either end of the supply range.
 
 ## Sequencer timing
 
@@ -145,8 +149,10 @@ committed as 4279d4c, before the fourth-round splitter. The burst at ss, the mod
 splitter skew and the release skew come from `signoff sim` of their benches on the tree of commit
 2b414e3, which judges each burst window against its own trigger edge, takes the model's start offset
 from its own first rise, reads the splitter skew from the input's rising edges and the release skew
-from the charge centroids of the two restore currents. Rows that miss are listed with their reasons
-in `signoff/pending`.
+from the charge centroids of the two restore currents. The rows under mismatch at ss_hot and at
+1.71 V on the fast die come from `signoff sim` of the mismatch, pulse and burst benches on commit
+11d8c4f, with the circuits of 5579199. Rows that miss are listed with their reasons in
+`signoff/pending`.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -158,19 +164,22 @@ in `signoff/pending`.
 | band rejection, worst of 8 (dB) | extracted core | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
 | band rejection (dB) | model | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
 | model against transistors (dB) | model | <= 3 | 0.30 | not measured | not measured | 1.51 | 1.11 |
-| pulses of a four-pulse burst | extracted core | 4 | 4 | 2 | 2 | 4 | 4 |
+| pulses of a four-pulse burst | extracted core | 4 | 4 | 4 fire, 2 counted | 4 fire, 2 counted | 4 | 4 |
 | energy per pulse, with wake (pJ) | extracted core | <= 100 | 94.4 | | | | |
 | idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 2.30 |
 | capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
 | mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.41 | | | | |
+| band rejection under mismatch, 8 seeds (dB) | extracted core | loss <= 4 | | | not measured | | |
+| band rejection at 1.71 V, pulse bench and burst (dB) | extracted core | >= 15 | | | | | 15.6 and 14.9 |
 | splitter skew, 8 seeds (ps) | extracted core | <= 10 | 45.9 | 76.7 | no figure | 21.9 | 33.0 |
 | pair mean (na+nb)/2, worse polarity, 8 seeds (% of VDD) | extracted core | 47.5-52.5 | 32.8 | 39.9 | no figure | 30.4 | 35.0 |
 | release skew, charge centroids, 8 seeds (ps) | extracted core | <= 10 | 223 | 247 | 382 | 167 | 83 |
 
 The splitter drives the PA input rail to rail at every corner. At ss_hot three of the eight windows
 end just outside 1 % of their peak 1.7 ns after pa_en's fall, so band rejection is not measured there,
-and the five that come to rest read 16.4 to 20.9 dB. A burst at ss counts two pulses of four,
-because the windows of one polarity are not at rest within the counter's margin although every
+and the five that come to rest read 16.4 to 20.9 dB. In a burst at ss all four windows fire,
+each with RF in the channel and the right polarity, but the counter counts two. It refuses the
+windows of one polarity, because they are not at rest within its 1.5 ns margin, although every
 window carries 502 to 612 mVpp of RF (`signoff/pending`). The splitter's two paths differ by
 20 to 75 ps in their falling edge, because the inverting path has one stage more, and the release
 skew misses at every corner (`doc/failures/ss_corners.md`, `doc/failures/release_skew.md`). These
