@@ -112,12 +112,12 @@ the shortest run that shows each.
      - Cancellation relies on the balance of nfets and pfets, and no skewed process corner is
        run, so an sf or fs die could lose the 15 dB while every row passes.
      - high
-     - None yet. At 1.80 V and 27 C an earlier circuit gave 19.7 and 19.6 dB at sf and fs
-       (scratch configuration, one run each). The present circuit misses at three points at
-       1.71 V, where the drive path is weakest, as at the ss corners.
+     - None yet. The present circuit fails at sf, -40 C and 1.71 V, at sf, 85 C and 1.71 V, and
+       at fs and 85 C at both supplies, where the drive duty leaves the PA core's balance in
+       one polarity, as at the ss corners.
      - ``make crossings`` at sf and fs, 1.71 V and 1.89 V, -40 C and 85 C (``doc/crossings.md``).
-       Band rejection misses at three of the eight points, all at 1.71 V, so the case is still
-       open and listed as ``crossings`` in ``signoff/pending``.
+       Band rejection fails at four of the eight points, so the case is still open and listed
+       as ``crossings`` in ``signoff/pending``.
    * - S3
      - No row checks that the trimmed window is 2 ns, so a corner where the bias cannot reach
        2.00 ns could still pass every row.

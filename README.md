@@ -119,10 +119,12 @@ its 0.4 uA share, and the burst bench adds it to idle_ua.
 The worst rejection moved from 16.52 to 16.45 dB, inside the 0.3 dB that the step was chosen for.
 `make sweeps` at tt, on the DCO and splitter netlists of commit 0b3036a, simulated all 512 DCO codes:
 2.217 to 5.254 GHz, a largest step of 12.2 MHz in the band, and 3494.1 MHz at drv 3, cap 41.
-`make crossings` on commit 3788c99 (sf and fs, 1.71 and 1.89 V, -40 and 85 C) wrote
-`doc/crossings.md`. Band rejection met 15 dB at five of the eight points and missed at three, all at
-1.71 V (13.96 dB at sf and -40 C, 12.79 dB at fs and 85 C, and at sf and 85 C the second bpsk
-polarity's windows did not come to rest). The release skew missed at all eight, as at the corners.
+`make crossings` on commit eb257af, whose circuits are those of 5579199 (sf and fs, 1.71 and
+1.89 V, -40 and 85 C), wrote `doc/crossings.md`. Band rejection fails on the present circuit at
+four of the eight points: at sf, -40 C and 1.71 V and at fs, 85 C and 1.71 V some windows do not
+come to rest (4 and 2 of 8), at sf, 85 C and 1.71 V it reads 14.89 dB, and at fs, 85 C and 1.89 V
+10.91 dB, where the pair mean of the bpsk-low windows sits at 68 to 71 %. The release skew misses
+at all eight (37.6 to 237.9 ps).
 
 ### Shaped pulse, not landed
 

@@ -58,3 +58,10 @@ high / low, from `signoff sim signoff/frotx.toml BENCH --corner C --samples 0`.
 The restorer settles the duty entering the split and the lower-gain driver keeps its error small,
 so the two belong together, with a faster start for the restorer. The pair mean at ff still needs
 a pull-up that tracks the PA core's pull-down, which no splitter change gives.
+
+We also ran the restorer of attempt 1 with the driver of attempt 2 in one netlist. At ff, 85 C and
+1.71 V the pulse bench read 16.2 dB and the burst 18.4 dB, worst of four, but at ss_hot no pulse-bench
+window came to rest and the swing fell to 347 mV. The pair mean read 12 to 15 % with bpsk low and
+34 to 36 % with bpsk high, so the restorer's lock point, set for the present driver, leaves the new
+driver far from the duty that the PA core needs. Both loops must be set together before this can
+land.
