@@ -309,3 +309,12 @@ its spec group passed 28 of 34 items in 3026 s and its faults group 3 of 4 in 78
 item on the pending list. frotx_pa_core ended SIGNOFF PASS. `make tt` on another clean clone of the
 same commit, with an empty HOME, built the sequencer and the layout and sent 4 pulses of 4 at tt with
 94.37 pJ a pulse. The 30 minutes that CI aims at were not met.
+
+The clean-clone `.ci/run` of commit 8dd12c2, with an empty HOME on this session's 8-core machine,
+passed pytest (147 tests) and had not finished when this record was written. After 90 minutes the
+frotx spec group had finished the dco, wake, pulse, mismatch (16 samples at tt), burst, cmatch and
+splitter benches and was in the release bench, with the model, sequencer and flow benches, the 8
+mismatch samples at ss_hot and the runs at ff_hot and 1.71 V still to come, then the faults and
+frotx_pa_core. On this machine a run is about five times slower than under cc8b080: a burst took
+22 minutes, a pulse run 10 minutes and a mismatch sample 12 to 24 minutes. At that rate the whole
+run takes well over CI's 120 minutes, with or without the new rows.
