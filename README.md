@@ -316,5 +316,5 @@ frotx spec group had finished the dco, wake, pulse, mismatch (16 samples at tt),
 splitter benches and was in the release bench, with the model, sequencer and flow benches, the 8
 mismatch samples at ss_hot and the runs at ff_hot and 1.71 V still to come, then the faults and
 frotx_pa_core. On this machine a run is about five times slower than under cc8b080: a burst took
-22 minutes, a pulse run 10 minutes and a mismatch sample 12 to 24 minutes. At that rate the whole
-run takes well over CI's 120 minutes, with or without the new rows.
+22 minutes, a pulse run 10 minutes and a mismatch sample 12 to 24 minutes. At that rate we expect the whole
+run to take well over the 120 minutes that CI is given, with or without the two new rows.
