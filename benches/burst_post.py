@@ -36,7 +36,7 @@ try:
               f"{'pulse' if window['good'] else 'not a pulse'}, polarity {window.get('polarity_ok', '-')}")
 
     # BAND REJECTION OF EACH WINDOW, on the pulse bench's record span
-    rejections, _, unrested = pulse_bench.rejections(wave, vdd, N_PULSES)
+    rejections, _, unrested = pulse_bench.rejections(wave, pulse_bench.spans(wave, vdd, N_PULSES))
 
     # BPSK AS DRIVEN, sampled from 0.5 to 2 ns after each trigger, against the reference PRBS
     if triggers.size != N_PULSES:

@@ -113,8 +113,8 @@ the shortest run that shows each.
        run, so an sf or fs die could lose the 15 dB while every row passes.
      - high
      - None yet. The present circuit fails at sf, -40 C and 1.71 V, at sf, 85 C and 1.71 V, and
-       at fs and 85 C at both supplies, where the drive duty leaves the PA core's balance in
-       one polarity, as at the ss corners.
+       at fs and 85 C at both supplies. At fs, 85 C and 1.89 V the pair mean of the bpsk-low
+       windows sits at 68 to 71 %, as one polarity drifts at the ss corners.
      - ``make crossings`` at sf and fs, 1.71 V and 1.89 V, -40 C and 85 C (``doc/crossings.md``).
        Band rejection fails at four of the eight points, so the case is still open and listed
        as ``crossings`` in ``signoff/pending``.

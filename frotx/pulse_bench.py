@@ -54,12 +54,12 @@ def spans(wave, vdd, count=WINDOWS):
     return result
 
 
-def rejections(wave, vdd, count=WINDOWS):
-    """Band rejection and main frequency of each of COUNT windows (None where a record is refused),
-    with a line for each refused window."""
+def rejections(wave, windowed):
+    """Band rejection and main frequency of each window of WINDOWED, as spans gives them (None where
+    a record is refused), with a line for each refused window."""
     time, pad = wave["time"], wave["v(pad)"]
     found, mains, unrested = [], [], []
-    for index, ((start, _), (first, last)) in enumerate(spans(wave, vdd, count)):
+    for index, ((start, _), (first, last)) in enumerate(windowed):
         cut, value = pulses.record(time, pad, first, last)
         try:
             found.append(psd.band_rejection(cut, value))
@@ -74,8 +74,9 @@ def figures(wave, vdd):
     """Figures of the eight windows of WAVE (time, v(pad), v(xtx.pa_en), v(xtx.pc), v(bpsk))."""
     time, pad = wave["time"], wave["v(pad)"]
     half = vdd / 2
-    opened = [window for window, _ in spans(wave, vdd)]
-    measured, mains, unrested = rejections(wave, vdd)
+    windowed = spans(wave, vdd)
+    opened = [window for window, _ in windowed]
+    measured, mains, unrested = rejections(wave, windowed)
     swings = []
     frequency = float(np.mean(mains)) if mains else psd.IN_BAND[0]
     for start, end in opened:

@@ -142,15 +142,15 @@ def with_step(wave, index, spacing=8.013e-9, step=0.1):
 @pytest.mark.parametrize("index", [0, 3])
 def test_rejections_of_a_burst_find_its_unbalanced_window(index):
     wave = with_step(eight_windows([2e-9] * 4), index)
-    found, mains, unrested = pulse_bench.rejections(wave, VDD, 4)
+    found, mains, unrested = pulse_bench.rejections(wave, pulse_bench.spans(wave, VDD, 4))
     assert not unrested and len(found) == 4 and len(mains) == 4
     assert min(range(4), key=lambda position: found[position]) == index
     assert max(found) - min(found) > 6
 
 
-def test_rejections_need_the_burst_window_count():
+def test_spans_need_the_burst_window_count():
     with pytest.raises(measure.MeasurementError):
-        pulse_bench.rejections(eight_windows([2e-9] * 3), VDD, 4)
+        pulse_bench.spans(eight_windows([2e-9] * 3), VDD, 4)
 
 
 def test_rejections_refuse_a_truncated_window():
@@ -158,5 +158,5 @@ def test_rejections_refuse_a_truncated_window():
     time = wave["time"]
     cut = (time > 2e-9 + 8.013e-9 + 2.2e-9) & (time < 2e-9 + 8.013e-9 + 4.5e-9)
     wave["v(pad)"][cut] = 0.3  # the second window's tail held away from rest
-    found, _, unrested = pulse_bench.rejections(wave, VDD, 4)
+    found, _, unrested = pulse_bench.rejections(wave, pulse_bench.spans(wave, VDD, 4))
     assert found[1] is None and len(unrested) == 1

@@ -26,8 +26,9 @@ band rejection of its own windows.
   deck, driver alone into the PA core, 42.9, 49.2 and 55.5 % at mux gave 0, 41.5 and 56.6 % at the
   PA input). A few points of difference at mux become 15 or more at the PA input, and the pair
   mean leaves 50 % in one polarity.
-- At ff the driver's gain is near 1, and the pair mean of 39 to 43 % comes from the PA core's own
-  pull-up against pull-down (see the note on the PA node duty).
+- At ff the driver's gain is near 1. The splitter bench at ff_hot still reads a pair mean of 36 % in
+  the bpsk-high window, where the PA core's own pull-up against pull-down counts as much as the
+  drive (see the note on the PA node duty).
 
 ## Attempts
 None of the three is in the tree. All three change the splitter netlist alone. Figures are bpsk
