@@ -12,8 +12,11 @@ frotx burst bench: the co-simulated sequencer wakes the transmitter, fires four 
 .include codes.inc
 .param vdd=1.8
 .option klu
+* Newton's tolerances at 10 uV and 100 pA, ten and a hundred times the defaults: over the eight windows
+* at tt they moved band rejection by 0.02 dB and saved 9 % of the iterations (doc/failures/bench_cpu.md).
+.option vntol=1e-5 abstol=1e-10
 * ngspice drops trtol to 1 when a deck holds XSPICE devices, which tripled this run's time. The
-* largest time step of 4 ps bounds the error inside the windows.
+* largest time step, max_step in the control section, bounds the error inside the windows.
 .option xtrtol=7
 
 * STIMULUS TIMES
@@ -71,8 +74,10 @@ let trim_wanted = 1
 let split_bias = 0
 let trim_toggle = 4.5e-9
 let trim_toggle_last = 46.5e-9
-* The record ends about 102 ns after busy falls, because the idle current is still decaying there.
-let trim_stop = 207.961e-9
+let max_step = 4e-12
+* The record ends about 32 ns after busy falls. The idle current is read over its last 20 ns, where it
+* still decays, so it reads a little above its settled value.
+let trim_stop = 138e-9
 .endc
 
 .include trim.ctl

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from frotx import leakage, measure, prbs, psd, pulse_bench, pulses  # noqa: E402
 
 N_PULSES = 4
-IDLE = 100e-9
+IDLE = 20e-9           # the idle current's span, at the record's end
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 half = vdd / 2
@@ -49,7 +49,10 @@ try:
         raise measure.MeasurementError(f"busy fell {sleeps.size} times, once expected")
     supply = -wave["i(vsup)"] * vdd
     energy = measure.integral(time, supply, starts[0], sleeps[0] + 2e-9)
-    idle = -measure.average(time, wave["i(vsup)"], time[-1] - IDLE / 2, time[-1])
+    if time[-1] - sleeps[0] < IDLE + 10e-9:
+        raise measure.MeasurementError(f"the record ends {(time[-1] - sleeps[0]) * 1e9:.1f} ns after busy falls, "
+                                       f"too soon for the idle current")
+    idle = -measure.average(time, wave["i(vsup)"], time[-1] - IDLE, time[-1])
 except measure.MeasurementError as error:
     sys.exit(f"burst.dat: {error}")
 

@@ -12,17 +12,23 @@ frotx pulse bench: DCO and bias trimmed in this run, then eight windows of the w
 .include codes.inc
 .param vdd=1.8
 .option klu
+* Newton's tolerances at 10 uV and 100 pA, ten and a hundred times the defaults: over the eight windows
+* at tt they moved band rejection by 0.02 dB and saved 9 % of the iterations (doc/failures/bench_cpu.md).
+.option vntol=1e-5 abstol=1e-10
 
 * STIMULUS TIMES
-* The control section moves these for each phase. A phase that is not used is pushed to 1 s.
-.param t_bias=1 t_dco=1 t_first=1 t_bpsk=1
-.param spacing=8.013n quarter=71.5p edge=50p
+* They start as the trim needs them: the DCO from 50 ps with the bias asleep, trig edges 6 ns apart
+* for the bias search. The control section moves them for each phase. A phase that is not used is
+* pushed to 1 s.
+.param t_bias=1 t_dco=50p t_first=1 t_bpsk=1
+.param spacing=6n quarter=0 edge=50p
 
 * SUPPLY
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* The kit's mismatch switch and the windows' largest time step as nodes, for the control section
+* The kit's mismatch switch and the largest time step as nodes, for the control section. The DCO
+* search and the windows run at this step (make step-check).
 .param max_step=4p
 vmismatch mismatch 0 {mc_mm_switch}
 rmismatch mismatch 0 1meg
@@ -66,7 +72,7 @@ let t_first = 0
 let t_bpsk = 0
 let stop = 0
 let trim_mhz = 0
-let max_step = 4e-12
+let max_step = 0
 let passes = 1
 let trim_wanted = 1
 let split_bias = 1
@@ -74,17 +80,7 @@ let trim_stop = 52e-9
 set record = pulse.dat
 let matched = 0
 
-* TRIM STIMULUS: the DCO from 50 ps with the bias asleep, trig edges 6 ns apart for the bias search
-alterparam t_dco = 50e-12
-alterparam t_bias = 1
-alterparam t_first = 1
-alterparam t_bpsk = 1
-alterparam spacing = 6e-9
-alterparam quarter = 0
-alterparam drv_count = 4
-alterparam cap_code = 32
-alterparam bias_code = 32
-reset
+let max_step = @vstep_limit[dc]
 .endc
 
 * THE SAMPLE'S DIE, or the only one without mismatch

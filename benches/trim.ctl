@@ -1,12 +1,12 @@
 * DCO and bias trim of frotx_tx, in the run of the die that it trims
 * The bench holds the instance xtx and the code sources of codes.inc at drv_count 4, cap_code 32 and
 * bias_code 32, enables the DCO from 50 ps, and saves v(vdd). It sets trim_stop, the transient's end,
-* and trim_wanted above 0. With split_bias at 0 the bench enables the bias 4 ns ahead of trim_toggle
-* and toggles trig every 6 ns from trim_toggle to trim_toggle_last, and both searches run side by side
-* in one transient. With split_bias above 0 the bias search runs in a second transient with the DCO
-* asleep, for which the search sets the parameters t_dco, t_bias and t_first of the pulse deck. The
-* search leaves drv, cap, code and f_dco, and the transient paused where it ended, for the bench to
-* resume or reset.
+* trim_wanted above 0 and max_step, the largest time step of the DCO search. With split_bias at 0 the
+* bench enables the bias 4 ns ahead of trim_toggle and toggles trig every 6 ns from trim_toggle to
+* trim_toggle_last, and both searches run side by side in one transient. With split_bias above 0 the
+* bias search runs in a second transient with the DCO asleep, for which the search sets the parameters
+* t_dco, t_bias and t_first of the pulse deck. The search leaves drv, cap, code and f_dco, and the
+* transient paused where it ended, for the bench to resume or reset.
 
 .control
 if trim_wanted > 0
@@ -76,7 +76,7 @@ if trim_wanted > 0
     let pause = bias_pause
   end
   stop when time > $&pause
-  tran 1p $&trim_stop 0 4p
+  tran 1p $&trim_stop 0 $&max_step
   while dco_phase + bias_phase > 0
     let half = v(vdd)[0] / 2
     let vdd_level = v(vdd)[0]

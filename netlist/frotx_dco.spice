@@ -29,18 +29,18 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.
 .ends frotx_dco_base
 
 * capacitor units, gate on the ring node, source and drain on a plate line
-.subckt frotx_dco_cap1 node line vss
-xmc line node line vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit capacitor, one LSB
+.subckt frotx_dco_cap1 node line vss n=1
+xmc line node line vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult={n} m={n} $ n unit capacitors of one LSB each
 .ends frotx_dco_cap1
 
-.subckt frotx_dco_cap4 node line vss
-xmc line node line vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L tuned in simulation to weigh 4.0 LSB
+.subckt frotx_dco_cap4 node line vss n=1
+xmc line node line vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.41 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult={n} m={n} $ n capacitors, L tuned in simulation to weigh 4.0 LSB each
 .ends frotx_dco_cap4
 
 * plate-line driver unit for four-unit capacitors
-.subckt frotx_dco_line vdd vss bit line
-xmp line bit vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one per four-unit capacitor, hvt for sleep leakage
-xmn line bit vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times the minimum keeps the line bounce small
+.subckt frotx_dco_line vdd vss bit line n=1
+xmp line bit vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult={n} m={n} $ one per four-unit capacitor, hvt for sleep leakage
+xmn line bit vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult={n} m={n} $ four times the minimum keeps the line bounce small
 .ends frotx_dco_line
 
 .subckt frotx_dco vdd vss en drv6 drv5 drv4 drv3 drv2 drv1 drv0 cap5 cap4 cap3 cap2 cap1 cap0 out
@@ -99,44 +99,22 @@ cw3 n3 vss 3f $ wire load estimate of a stage node
 * on the same node. With bits 3 to 5 spread over n1 and n3, whose devices weighed about 12 % less than
 * those on n2, the steps at codes 7, 15, 23 and 55 fell to zero or below.
 * Each line has drivers in proportion to its devices, so every device sees the same line bounce. With
-* minimum line inverters bit 5 weighed 2 % more than bits 2 to 4 together.
+* minimum line inverters bit 5 weighed 2 % more than bits 2 to 4 together. A bit's n equal devices
+* stand as one instance of multiplicity n, with the kit's mismatch of n devices.
 xmp0p pl0 cap0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0 line, one unit device
 xmp0n pl0 cap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0 line, one unit device
-xc00 n2 pl0 vss frotx_dco_cap1
+xc0 n2 pl0 vss frotx_dco_cap1 n=1
 xmp1p pl1 cap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1 line, two unit devices
 xmp1n pl1 cap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 1 line, two unit devices
-xc10 n2 pl1 vss frotx_dco_cap1
-xc11 n2 pl1 vss frotx_dco_cap1
-xl20 vdd vss cap2 pl2 frotx_dco_line
-xc20 n2 pl2 vss frotx_dco_cap4
-xl30 vdd vss cap3 pl3 frotx_dco_line
-xl31 vdd vss cap3 pl3 frotx_dco_line
-xc30 n2 pl3 vss frotx_dco_cap4
-xc31 n2 pl3 vss frotx_dco_cap4
-xl40 vdd vss cap4 pl4 frotx_dco_line
-xl41 vdd vss cap4 pl4 frotx_dco_line
-xl42 vdd vss cap4 pl4 frotx_dco_line
-xl43 vdd vss cap4 pl4 frotx_dco_line
-xc40 n2 pl4 vss frotx_dco_cap4
-xc41 n2 pl4 vss frotx_dco_cap4
-xc42 n2 pl4 vss frotx_dco_cap4
-xc43 n2 pl4 vss frotx_dco_cap4
-xl50 vdd vss cap5 pl5 frotx_dco_line
-xl51 vdd vss cap5 pl5 frotx_dco_line
-xl52 vdd vss cap5 pl5 frotx_dco_line
-xl53 vdd vss cap5 pl5 frotx_dco_line
-xl54 vdd vss cap5 pl5 frotx_dco_line
-xl55 vdd vss cap5 pl5 frotx_dco_line
-xl56 vdd vss cap5 pl5 frotx_dco_line
-xl57 vdd vss cap5 pl5 frotx_dco_line
-xc50 n2 pl5 vss frotx_dco_cap4
-xc51 n2 pl5 vss frotx_dco_cap4
-xc52 n2 pl5 vss frotx_dco_cap4
-xc53 n2 pl5 vss frotx_dco_cap4
-xc54 n2 pl5 vss frotx_dco_cap4
-xc55 n2 pl5 vss frotx_dco_cap4
-xc56 n2 pl5 vss frotx_dco_cap4
-xc57 n2 pl5 vss frotx_dco_cap4
+xc1 n2 pl1 vss frotx_dco_cap1 n=2
+xl2 vdd vss cap2 pl2 frotx_dco_line n=1
+xc2 n2 pl2 vss frotx_dco_cap4 n=1
+xl3 vdd vss cap3 pl3 frotx_dco_line n=2
+xc3 n2 pl3 vss frotx_dco_cap4 n=2
+xl4 vdd vss cap4 pl4 frotx_dco_line n=4
+xc4 n2 pl4 vss frotx_dco_cap4 n=4
+xl5 vdd vss cap5 pl5 frotx_dco_line n=8
+xc5 n2 pl5 vss frotx_dco_cap4 n=8
 
 * OUTPUT BUFFER
 * n3 has a duty cycle of 46-49 %. The first inverter is kept small to load n3 lightly, and the

@@ -40,3 +40,46 @@ above its 3 minutes.
 
 The whole `.ci/run` of commit 3788c99 on a clean clone then took 1318 s and 151 CPU-minutes, inside
 CI's 30 minutes. Under CI's load a mismatch sample still took 236 to 292 s and a burst 232 to 258 s.
+
+# CI ran past its 120 minutes on a slow machine
+
+## What we saw
+The submission of 1b9f0c3 did not land: its `.ci/run` had not finished after CI's 120 minutes. The
+clean-clone run of 8dd12c2 on the same machine had reached the release bench after 90 minutes. On
+this machine a pulse run took 10 to 13 minutes, a mismatch sample 22 to 25 and a burst 20 to 22
+under CI's load of eight runs, and 11.4 minutes for a pulse run with four beside it. The windows
+transient alone at tt (18023 points, 63295 Newton iterations) took 444 s, 75 % of it in the
+devices' load; 511 of the 1077 devices are the extracted PA core's.
+
+## Cause
+The spec group is bound by CPU: about 900 CPU-minutes of runs on eight cores, where the mismatch
+samples (two dies each, 16 at tt and 8 at ss_hot) take 60 %. Each transient runs at its largest
+step from end to end, so its cost follows the devices it evaluates and the time it simulates.
+
+## Fix
+- The bias block's mirror units of four and sixteen are one device each, with m and the kit's mult
+  at four or sixteen, and the DCO bank's n equal capacitors and line drivers of a bit are one
+  instance of multiplicity n. The kit scales mismatch with 1/sqrt(l w mult), so a group keeps the
+  spread of its units. 148 devices fewer. The wake bench at tt read the same figures to the last
+  digit printed.
+- The pulse and burst decks take Newton's tolerances at 10 uV and 100 pA. Over the eight windows at
+  tt with fixed codes band rejection moved from 15.506 to 15.487 dB and the iterations fell by 9 %.
+- The pulse deck starts with the trim's stimulus as its parameters, so the first die needs no reset
+  and one netlist expansion fewer (about 14 s).
+- The burst ends 32 ns after busy falls, not 102 ns, and reads the idle current over its last 20 ns,
+  where it still decays: 0.173 uA at tt against 0.061 uA read 50 to 100 ns after busy, so the
+  figure reads high, not low. Energy and pulses read the same (94.37 pJ, 4 of 4 at tt).
+- The DCO search runs at the deck's largest step, so that `make step-check` moves both.
+
+With the first two, a pulse run at tt took 9.7 minutes beside five others (15.487 dB, the same
+codes) and at ss_hot the same codes and windows as before; the burst at tt took 14 minutes of
+simulation and 2.3 of leakage.
+
+We also tried these and dropped them.
+- A largest step of 8 ps (35 points a DCO period) cut the windows transient to 5.4 minutes, but the
+  ring ran 12 MHz slower, and in the splitter bench pa_cm moved from 39.9 to 35.9 % and the release
+  skews by up to 95 ps.
+- 6 ps with the trim at the same step cut a pulse run by about a quarter, but per-window rejection
+  moved by up to 3.4 dB at tt, and the fast die at 85 C and 1.71 V fell from 15.6 to 14.24 dB.
+- Gear integration at 4 ps ran the ring 12 MHz slower and saved nothing.
+- The tolerances in the splitter and release benches saved no time.
