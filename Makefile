@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sequencer seq-tb flow model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table clean
+.PHONY: all deps sequencer seq-tb flow model layout tt test pytest signoff sweeps pwgen-check crossings step-check idle-table mismatch-ss-hot burst-low-supply clean
 
 all: sequencer model
 
@@ -79,6 +79,14 @@ crossings: sequencer layout
 	-signoff sim benches/extra.toml pulse release --corner sf,fs --at vdd=1.71,1.89 --at temp=-40,85 \
 		--samples 0 --out build/signoff/crossings -j $(JOBS)
 	$(PYTHON) scripts/crossings_table.py build/signoff/crossings > doc/crossings.md
+
+# Band rejection under 8 mismatch seeds at ss_hot, and a burst on the fast die at 85 C and 1.71 V.
+# They stay outside CI, whose 120 minutes the rest of the sign-off run nearly fills on an 8-core machine.
+mismatch-ss-hot: sequencer layout
+	-signoff sim signoff/frotx.toml mismatch --corner ss_hot --samples 8 --out build/signoff/mismatch_ss_hot -j $(JOBS)
+
+burst-low-supply: sequencer layout
+	-signoff sim signoff/frotx.toml burst --corner ff_hot --at vdd=1.71 --out build/signoff/burst_low_supply -j 1
 
 idle-table: sequencer layout
 	signoff sim benches/extra.toml idle --corner ff_hot,tt --out build/signoff/idle -j 2

@@ -264,5 +264,5 @@ from the waveforms, R13 to R18 from the netlists and benches.
        polarity, and a burst at ff, 85 C and 1.71 V reads 14.9 dB.
      - high
      - Not fixed. Three splitter attempts are recorded (``doc/failures/duty_gain_ss_hot.md``).
-     - Project rows mismatch_loss_ss_hot and band_rejection_burst_ff_low_supply, listed in
-       ``signoff/pending``.
+     - ``make mismatch-ss-hot`` and ``make burst-low-supply``, outside CI for its time, listed
+       in ``signoff/pending``.

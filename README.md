@@ -30,7 +30,7 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 | block | file | function |
 |---|---|---|
 | frotx_bias | `netlist/frotx_bias.spice` | gated binary current DAC on a res_high_po reference; trims the pulse width |
-| frotx_dco | `netlist/frotx_dco.spice` | 3-stage ring, 7 thermometer drive units and a 6-bit MOS-capacitor bank per stage |
+| frotx_dco | `netlist/frotx_dco.spice` | 3-stage ring, 7 thermometer drive units per stage and a 6-bit MOS-capacitor bank on one stage node |
 | frotx_pwgen | `netlist/frotx_pwgen.spice` | current-starved delay-line one-shot: release, pa_en window, restore |
 | frotx_splitter | `netlist/frotx_splitter.spice` | BPSK phase splitter (inverter against transmission gate), gated by pc, tapered driver |
 | frotx_pa_core | `netlist/frotx_pa_core.spice` | two PAs of 30 unit weights, pre-charge of na, pre-discharge of nb, 2 x 2 pF MIM |
@@ -194,7 +194,7 @@ Longer runs stay outside CI, each at `CORNER=tt` or another corner where it take
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd), its slacks at the slow and fast views with a 5 % derate, and its leakage |
 | `make pwgen-check` | the bias and pulse-width generator: t_on, T, t_off, skews, idle current, wake windows |
 | `make crossings` | the pulse and release benches at sf and fs, 1.71 and 1.89 V, -40 and 85 C, into `doc/crossings.md` |
-| `make step-check` | the tt pulse bench at a 4 ps and a 2 ps largest step |
+| `make step-check` | the tt pulse bench, its DCO search and windows, at a 4 ps and a 2 ps largest step |
 | `make idle-table` | each block's supply current after a burst, at ff_hot and tt |
 | `make layout-png` | the PA core's layout plot, `doc/pa_core_layout.png` (`scripts/render_layout.py`) |
 

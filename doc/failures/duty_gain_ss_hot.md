@@ -1,14 +1,16 @@
 # Drive duty at ss_hot under mismatch, and a fast die at 1.71 V (open)
 
 ## What we see
-Two rows were added for this fault, and both miss on the landed circuit.
+Two runs hold this fault, and both miss on the present circuit. They stand outside the sign-off
+run, as `make mismatch-ss-hot` and `make burst-low-supply`, because with them CI on an 8-core
+machine would run past its 120 minutes (`doc/failures/bench_cpu.md`).
 
-- mismatch_loss_ss_hot holds band rejection under 8 mismatch seeds at ss_hot. It is not
+- Band rejection under 8 mismatch seeds at ss_hot, each sample trimmed on its own die. It is not
   measured, because the matched die leaves three bpsk-low windows 3.0 to 3.5 mV from rest, and
   samples 1, 4, 7 and 8 leave 4 to 8 of their 8 windows off rest. Samples 2, 3, 5 and 6 come to
   rest and read 17.4, 18.1, 17.6 and 15.7 dB (`signoff sim signoff/frotx.toml mismatch --corner
   ss_hot --samples 8`).
-- band_rejection_burst_ff_low_supply holds the four windows of a burst at ff, 85 C and 1.71 V.
+- The four windows of a burst at ff, 85 C and 1.71 V.
   They read 16.7, 18.8, 14.9 and 21.7 dB (`signoff sim signoff/frotx.toml burst --corner ff_hot
   --at vdd=1.71`), so the worst misses 15 dB.
 
