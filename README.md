@@ -42,46 +42,42 @@ Dual Capacitively-Coupled Pulse-Shaping Drivers", sections II and III.B.
 
 Figures come from the schematic of every block with the floorplan's wire loads, except the PA
 core, which is simulated as extracted from its layout (Magic, capacitance only). The figures of the
-model and of the sequencer are in their own tables below. The figures in the table come from
-`signoff run signoff/frotx.toml` on the tree of commit 5579199, one run a corner and bench, with the
-budget rows over their 8 seeds and the mismatch bench over its 16. That run was stopped after the
-spec benches, before the model bench and the faults. The capacitor mismatch comes from the
-clean-clone run of 3788c99 (the PA core is unchanged), and the burst at ff_cold from the clean-clone
-CI run of 5579199. The burst at ss, the pair mean, the splitter skew and the release skew come from
-`signoff sim` of their benches on the tree of commit 2b414e3, whose circuits are those of 5579199
-but whose burst counter, splitter skew and release skew are measured anew (see below). Each
-corner's DCO and bias codes were trimmed by
-the bench at that corner, inside the run that it measures. Band rejection under mismatch at ss_hot
-and at ff_hot with the supply at 1.71 V comes from `signoff sim` of the mismatch, pulse and burst
-benches on commit 11d8c4f, whose circuits are those of 5579199. Rows that miss are in
-`signoff/pending` with their reasons.
+model and of the sequencer are in their own tables below. The figures in the table come from the
+clean-clone CI run of commit a0581e2 (`.ci/run`, `signoff run signoff/frotx.toml`), one run a
+corner and bench, the budget rows over their 8 seeds and the mismatch bench over its 16. Each
+corner's DCO and bias codes were trimmed by the bench at that corner, inside the run that it
+measures. Band rejection under mismatch at ss_hot and the burst at ff_hot with the supply at
+1.71 V are not in that run (`make mismatch-ss-hot`, `make burst-low-supply`); their figures come
+from `signoff sim` of the mismatch and burst benches on commit 11d8c4f, whose circuits are those of
+5579199, before the bias and DCO unit groups became devices of multiplicity n. Rows that miss are
+in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| bias settling after bias_en (ns) | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
-| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.04 | 1.34 | 1.34 | 0.80 | 0.86 |
+| bias settling after bias_en (ns) | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.38 | 4.45 |
+| first full-swing DCO cycle after dco_en (ns) | <= 4 | 1.03 | 1.34 | 1.34 | 0.80 | 0.86 |
 | lowest DCO frequency (GHz) | <= 3.40 | 2.22 | 1.67 | 1.71 | 2.87 | 2.71 |
 | highest DCO frequency (GHz) | >= 3.60 | 5.25 | 3.92 | 3.87 | 6.83 | 6.50 |
-| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.3 | 10.4 | 11.5 | 12.7 | 12.1 |
+| fine step in 3.40-3.60 GHz (MHz) | <= 20 | 12.2 | 10.4 | 11.5 | 12.7 | 12.1 |
 | swing into the antenna, all units on (mV) | >= 400 | 763 | 570 | 498 | 986 | 897 |
 | band rejection, worst of 8 windows (dB) | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
 | windows that come to rest, of 8 | 8 | 8 | 8 | 5 | 8 | 8 |
 | trimmed window, shortest and longest (ns) | 2.00 +/- 0.04 | 1.998-1.999 | 1.991-1.992 | 2.007-2.008 | 2.014-2.014 | 2.002-2.003 |
 | pulses of a four-pulse burst | 4 | 4 | 4 fire, 2 counted | 4 fire, 2 counted | 4 | 4 |
 | energy per pulse, burst with wake (pJ) | <= 100 | 94.4 | | | | |
-| idle current after a burst, with the sequencer (uA) | <= 5 | 0.06 | 0.04 | 0.41 | 0.05 | 2.80 |
+| idle current 12 to 32 ns after a burst, with the sequencer (uA) | <= 5 | 0.17 | 0.12 | 0.55 | 0.13 | 2.90 |
 | idle current, every drive unit selected (uA) | <= 5 | 0.01 | 0.00 | 0.03 | 0.01 | 2.27 |
 | extra windows on wake, sleep and re-wake | 0 | 0 | 0 | 0 | 0 | 0 |
 | the same with the line started opposite to trig | 0 | | 0 | | | 0 |
 | pair mean (na+nb)/2, worse polarity, 8 seeds (% of VDD) | 47.5-52.5 | 32.8-39.9 | 39.9-48.5 | no figure | 30.4-34.3 | 35.0-39.7 |
 | splitter skew, 8 seeds (ps) | <= 10 | 31.8-45.9 | 34.2-76.7 | no figure | 15.5-21.9 | 24.9-33.0 |
-| release skew, charge centroids, 8 seeds (ps) | <= 10 | 111-223 | 116-247 | 231-382 | 64-167 | 45-83 |
+| release skew, charge centroids, 8 seeds (ps) | <= 10 | 119-239 | 108-272 | 222-367 | 82-165 | 23-85 |
 | capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.054 | 0.003-0.053 | 0.003-0.053 | 0.003-0.054 | 0.003-0.054 |
-| mismatch loss, 16 seeds at tt (dB) | <= 4 | -4.97 to 1.41 | | | | |
+| mismatch loss, 16 seeds at tt (dB) | <= 4 | -3.35 to 0.64 | | | | |
 | band rejection under mismatch, 8 seeds at ss_hot (dB) | loss <= 4 | | | not measured, 15.7-18.1 on the 4 samples at rest | | |
 | band rejection at 1.71 V, pulse bench and burst (dB) | >= 15 | | | | | 15.6 and 14.9 |
-| trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.023 | | | | |
-| trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 49, 15 | 1, 31, 19 |
+| trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.025 | | | | |
+| trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 50, 15 | 1, 31, 19 |
 
 At ss_hot three of the eight windows (bpsk low) end 3.0 to 3.5 mV from rest 1.7 ns after pa_en's
 fall, against 1 % of the peak, so band rejection is not measured there. The five that come to rest
@@ -141,32 +137,27 @@ splitter tried. The runs and figures are in `doc/failures/shaped_pulse.md`.
 
 The Verilog-A model (`model/`, for OpenVAF) is fitted at each corner by the model bench from its own
 block runs and compared with a transistor pulse of its own at the same codes
-(`doc/datasheet.md`). The figures below come from `make model-sweeps` on the tree committed as
-4279d4c, which ran the model bench at all five corners (`doc/model_sweeps.md`), before the
-fourth-round splitter. The clean-clone CI run of 5579199, with that splitter, printed
-model.rej_err_db of 1.05 dB at tt, 0.14 dB at ff_cold and 0.48 dB at ff_hot, and none at ss: at
-ss_cold the transistor pulse read 15.85 dB but 7 of the model's 8 windows did not come to rest.
-Those fits assumed that the model ring first rises 0.75 cycles after its start. It rises 0.03 cycles
-after it, so the start offset is now taken from the model ring's own first rise, and a pytest case
-runs the compiled model to check it. `signoff sim signoff/frotx.toml model` at the five corners on the tree of commit 2b414e3 gives 0.30 dB at tt, 1.51 dB at ff_cold and 1.11 dB
-at ff_hot, and again none at ss.
+(`doc/datasheet.md`). The figures below come from the model bench in the clean-clone CI run of
+commit a0581e2. The model's start offset is taken from the model ring's own first rise, and a
+pytest case runs the compiled model to check it. `make model-sweeps` adds the model's
+capacitor-mismatch sweep and its long PRBS burst (`doc/model_sweeps.md`, on the tree committed as
+4279d4c, before the fourth-round splitter).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| band rejection, transistors, worst of 8 (dB) | | 16.5 | not measured | not measured | 15.7 | 17.8 |
-| band rejection, model, worst of 8 (dB) | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
-| model against transistors (dB) | <= 3 | 1.11 | not measured | not measured | 0.25 | 0.07 |
-| model swing at 30, 15 and 6 unit weights, model/PA core block run (mV) | | 682/722, 423/381, 198/161 | 566/504, 347/261, 159/112 | 554/462, 333/247, 149/110 | 818/971, 532/571, 265/240 | 784/877, 498/511, 238/217 |
+| band rejection, transistors, worst of 8 (dB) | | 15.49 | 15.84 | not measured | 16.16 | 16.69 |
+| band rejection, model, worst of 8 (dB) | | 15.21 | not measured | 16.14 | 17.68 | 17.77 |
+| model against transistors (dB) | <= 3 | 0.28 | not measured | not measured | 1.52 | 1.08 |
+| model swing at 30, 15 and 6 unit weights, model/PA core block run (mV) | | 679/752, 426/419, 200/184 | 570/579, 350/307, 159/139 | 554/388, 333/221, 149/97 | 817/983, 533/593, 263/260 | 785/903, 498/535, 238/235 |
 
-At ss neither the transistor pulse nor the model's windows come to rest within 1.7 ns of pa_en's fall.
-The sequencer's figures come from `signoff sim signoff/frotx.toml seq_tb` and `flow` on the tree of
-commit 9840e1f: the testbench ran 20,000 cycles against its reference model with 0 failures, the
+At ss_cold five of the model's eight windows, and at ss_hot three of the transistor windows, do not come to rest within 1.7 ns of pa_en's fall.
+The sequencer's figures come from the seq_tb and flow benches of the same CI run: the testbench ran 20,000 cycles against its reference model with 0 failures, the
 reset test found 0 unknown outputs, and the routed sequencer (sky130hd) has 0 route violations,
 setup slack of 0.228 ns and hold slack of 0.163 ns at the slow views (ss, 1.60 V) and 1.444 and
 0.272 ns at the fast views (ff, 1.95 V), with a 5 % derate. Its leakage with the clock stopped is
 0.688 uA at ff_100C_1v95 as routed, over its 0.4 uA share of the idle budget
 (`sequencer_leak_budget` in `signoff/pending`). The burst bench adds the leakage of its own mapping
-of the RTL, 0.497 uA at ff_hot, to idle_ua, which then reads 1.99 uA.
+of the RTL, 0.497 uA at ff_hot, to idle_ua, which then reads 2.90 uA 12 to 32 ns after the burst.
 
 ![Four-pulse burst at tt and its spectrum](doc/burst_tt.png)
 
@@ -196,6 +187,8 @@ Longer runs stay outside CI, each at `CORNER=tt` or another corner where it take
 | `make crossings` | the pulse and release benches at sf and fs, 1.71 and 1.89 V, -40 and 85 C, into `doc/crossings.md` |
 | `make step-check` | the tt pulse bench, its DCO search and windows, at a 4 ps and a 2 ps largest step |
 | `make idle-table` | each block's supply current after a burst, at ff_hot and tt |
+| `make mismatch-ss-hot` | the mismatch bench at ss_hot over 8 seeds, each sample and its matched die trimmed in the run |
+| `make burst-low-supply` | the burst on the fast die at 85 C and 1.71 V, with the band rejection of its four windows |
 | `make layout-png` | the PA core's layout plot, `doc/pa_core_layout.png` (`scripts/render_layout.py`) |
 
 The project needs, on PATH: ngspice 45 with its d_cosim code model and the Icarus interface
@@ -270,51 +263,22 @@ leave the channel at -40 C at either end of the supply range.
 
 ## CI
 
-`.ci/run` took 1318 s of wall time on an 8-core machine for commit 3788c99 on a clean clone, with an
-empty HOME (pytest, the layout, then the whole sign-off run of both configurations). It used 151
-CPU-minutes. frotx ended SIGNOFF OPEN, with every failing item on the pending list, and frotx_pa_core
-SIGNOFF PASS. That is inside the 30 minutes that CI aims at, although some benches are still over
-their own budgets. A mismatch sample took 236 to 292 s of wall time under CI's load, because it
-trims and fires two dies, and a burst 232 to 258 s (`doc/failures/bench_cpu.md`). A second
-clean-clone run, of commit 3c48bd8, which moved the splitter bench to a 4 ps step, took 1399 s and
-168 CPU-minutes with the same figures and verdicts. Under its load a mismatch sample took 255 to
-380 s, a burst 278 to 346 s and a splitter run 7 to 20 s.
+`.ci/run` installs what is missing, builds the sequencer, the Verilog-A model and the PA core's
+layout, runs pytest and then `signoff run` on both configurations. The frotx spec group is bound by
+CPU: about 720 CPU-minutes of transistor runs on eight cores, most of them in the 16 mismatch
+samples, which trim and fire two dies each, and in the budget benches' 8 seeds at five corners.
+The mismatch samples at ss_hot and the burst at 1.71 V stay outside it (`make mismatch-ss-hot`,
+`make burst-low-supply`), because with them we estimate the run at about 130 minutes on this
+machine against CI's 120 (`doc/failures/bench_cpu.md`).
 
-The clean-clone `.ci/run` of commit 5d64554, which added the model, sequencer and flow benches and
-two faults, ran on a machine about four times slower per run than the earlier ones: the dco bench,
-unchanged since 3788c99, took 201 to 481 s a run against 35 to 71 s, a pulse run 703 to 879 s, a
-mismatch sample 1074 to 1421 s and a burst 1049 to 1118 s. The flow bench took 168 s and seq_tb 1 s.
-That run passed on a clean clone with an empty HOME (exit 0) in 6884 s of wall time. frotx ended
-SIGNOFF OPEN: its spec group passed 27 of 34 items in 5542 s and its faults group 3 of 4 in 1315 s
-(dco_enable_cut, prbs_tap_slip and dco_cap_unit_missing caught). Every failing item was on the
-pending list, nb_restored_to_vdd among them. frotx_pa_core ended SIGNOFF PASS. Its model bench gave
-the same agreement as `make model-sweeps` (1.11 dB at tt, 0.25 dB at ff_cold, 0.07 dB at ff_hot, not
-measured at ss), in 650 to 730 s a corner. The 30 minutes that CI aims at were not met on this machine.
-
-The clean-clone `.ci/run` of commit 5579199, with the fourth-round splitter, ran on an 8-core
-machine with an empty HOME. pytest passed (126 tests) and the spec group of frotx ended OPEN, 28 of
-34 items passed in 3304 s, every failing item on the pending list. The faults group took 781 s and
-caught dco_enable_cut, prbs_tap_slip and dco_cap_unit_missing, but nb_restored_to_vdd had been taken
-off the pending list while band_rejection still misses at ss_hot, so frotx ended SIGNOFF FAIL and
-`make` stopped before frotx_pa_core (exit 2, about 4150 s). The pending row is back in the next
-commit. That commit's whole `.ci/run` was not repeated; the faults group alone and frotx_pa_core
-were started on a clean clone of it: frotx_pa_core ended SIGNOFF PASS, and the faults group had
-not finished when this record was written. The 30 minutes that CI aims at
-were not met.
-
-
-The clean-clone `.ci/run` of commit cc8b080, with an empty HOME on an 8-core machine, passed (exit 0)
-in 3832 s, while one `make tt` ran beside it. pytest passed (143 tests). frotx ended SIGNOFF OPEN:
-its spec group passed 28 of 34 items in 3026 s and its faults group 3 of 4 in 786 s, every failing
-item on the pending list. frotx_pa_core ended SIGNOFF PASS. `make tt` on another clean clone of the
-same commit, with an empty HOME, built the sequencer and the layout and sent 4 pulses of 4 at tt with
-94.37 pJ a pulse. The 30 minutes that CI aims at were not met.
-
-The clean-clone `.ci/run` of commit 8dd12c2, with an empty HOME on this session's 8-core machine,
-passed pytest (147 tests) and had not finished when this record was written. After 90 minutes the
-frotx spec group had finished the dco, wake, pulse, mismatch (16 samples at tt), burst, cmatch and
-splitter benches and was in the release bench, with the model, sequencer and flow benches, the 8
-mismatch samples at ss_hot and the runs at ff_hot and 1.71 V still to come, then the faults and
-frotx_pa_core. On this machine a run is about five times slower than under cc8b080: a burst took
-22 minutes, a pulse run 10 minutes and a mismatch sample 12 to 24 minutes. At that rate we expect the whole
-run to take well over the 120 minutes that CI is given, with or without the two new rows.
+The clean-clone `.ci/run` of commit a0581e2, with an empty HOME on this session's 8-core machine,
+exited 0 in 7244 s, just over CI's 7200 s. pytest passed (147 tests). frotx ended SIGNOFF OPEN: its
+spec group passed 29 of 35 items in 5661 s, and its faults group caught dco_enable_cut,
+prbs_tap_slip and dco_cap_unit_missing in 1545 s, every failing item on the pending list.
+frotx_pa_core ended SIGNOFF PASS. A pulse run took 9 to 13 minutes, a mismatch sample 19 to 21 and a
+burst 13 to 14. Each fault runs on a share of two cores, and nb_restored_to_vdd's five pulse runs
+took 26 minutes of the faults group. That fault is now judged on band_rejection_typical, the band
+rejection row at tt alone, where the clean circuit meets it: one pulse run, which with the fault
+left 7 of its 8 windows off rest (`signoff sim` of the pulse bench at tt on a patched copy of
+a0581e2). The whole `.ci/run` was not repeated after that change. The 30 minutes that CI aims at
+are not met.

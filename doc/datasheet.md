@@ -141,39 +141,33 @@ the in-band peak at tt, against 17.6 dB for a single pulse of the same model
 
 ## Results
 
-Transistor figures come from `signoff run signoff/frotx.toml` on the tree of commit 5579199, with
-every block as its schematic with the floorplan's wire loads and the PA core extracted from its
-layout. The capacitor rows come from the clean-clone run of 3788c99 (the PA core is unchanged), and
-the burst at ff_cold from the clean-clone CI run of 5579199. Model figures come from `make model-sweeps` on the tree
-committed as 4279d4c, before the fourth-round splitter. The burst at ss, the model agreement, the
-splitter skew and the release skew come from `signoff sim` of their benches on the tree of commit
-2b414e3, which judges each burst window against its own trigger edge, takes the model's start offset
-from its own first rise, reads the splitter skew from the input's rising edges and the release skew
-from the charge centroids of the two restore currents. The rows under mismatch at ss_hot and at
-1.71 V on the fast die come from `signoff sim` of the mismatch, pulse and burst benches on commit
-11d8c4f, with the circuits of 5579199. Rows that miss are listed with their reasons in
-`signoff/pending`.
+Transistor and model figures come from the clean-clone CI run of commit a0581e2 (`signoff run
+signoff/frotx.toml`), with every block as its schematic with the floorplan's wire loads and the PA
+core extracted from its layout. The rows under mismatch at ss_hot and the burst on the fast die at
+1.71 V are not in that run; they come from `signoff sim` of the mismatch and burst benches on
+commit 11d8c4f, with the circuits of 5579199 (`make mismatch-ss-hot`, `make burst-low-supply`).
+Rows that miss are listed with their reasons in `signoff/pending`.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| bias settling (ns) | schematic | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.39 | 4.45 |
-| first full DCO cycle after dco_en (ns) | schematic | <= 4 | 1.04 | 1.34 | 1.34 | 0.80 | 0.86 |
+| bias settling (ns) | schematic | <= 8.01 | 3.88 | 3.44 | 5.69 | 2.38 | 4.45 |
+| first full DCO cycle after dco_en (ns) | schematic | <= 4 | 1.03 | 1.34 | 1.34 | 0.80 | 0.86 |
 | DCO range (GHz) | schematic | 3.40-3.60 covered | 2.22-5.25 | 1.67-3.92 | 1.71-3.87 | 2.87-6.83 | 2.71-6.50 |
-| fine step in band (MHz) | schematic | <= 20 | 12.3 | 10.4 | 11.5 | 12.7 | 12.1 |
+| fine step in band (MHz) | schematic | <= 20 | 12.2 | 10.4 | 11.5 | 12.7 | 12.1 |
 | swing, all units (mV) | extracted core | >= 400 | 763 | 570 | 498 | 986 | 897 |
 | band rejection, worst of 8 (dB) | extracted core | >= 15 | 15.5 | 15.8 | not measured | 16.2 | 16.7 |
-| band rejection (dB) | model | | 17.6 | not measured | 15.7 | 15.9 | 17.9 |
-| model against transistors (dB) | model | <= 3 | 0.30 | not measured | not measured | 1.51 | 1.11 |
+| band rejection (dB) | model | | 15.2 | not measured | 16.1 | 17.7 | 17.8 |
+| model against transistors (dB) | model | <= 3 | 0.28 | not measured | not measured | 1.52 | 1.08 |
 | pulses of a four-pulse burst | extracted core | 4 | 4 | 4 fire, 2 counted | 4 fire, 2 counted | 4 | 4 |
 | energy per pulse, with wake (pJ) | extracted core | <= 100 | 94.4 | | | | |
-| idle current after a burst, blocks (uA) | extracted core | <= 5 | 0.06 | 0.04 | 0.09 | 0.05 | 2.30 |
+| idle current 12 to 32 ns after a burst, blocks (uA) | extracted core | <= 5 | 0.17 | 0.12 | 0.23 | 0.13 | 2.40 |
 | capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
-| mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 1.41 | | | | |
+| mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 0.64 | | | | |
 | band rejection under mismatch, 8 seeds (dB) | extracted core | loss <= 4 | | | not measured | | |
 | band rejection at 1.71 V, pulse bench and burst (dB) | extracted core | >= 15 | | | | | 15.6 and 14.9 |
 | splitter skew, 8 seeds (ps) | extracted core | <= 10 | 45.9 | 76.7 | no figure | 21.9 | 33.0 |
 | pair mean (na+nb)/2, worse polarity, 8 seeds (% of VDD) | extracted core | 47.5-52.5 | 32.8 | 39.9 | no figure | 30.4 | 35.0 |
-| release skew, charge centroids, 8 seeds (ps) | extracted core | <= 10 | 223 | 247 | 382 | 167 | 83 |
+| release skew, charge centroids, 8 seeds (ps) | extracted core | <= 10 | 239 | 272 | 367 | 165 | 85 |
 
 The splitter drives the PA input rail to rail at every corner. At ss_hot three of the eight windows
 end just outside 1 % of their peak 1.7 ns after pa_en's fall, so band rejection is not measured there,
@@ -185,16 +179,16 @@ window carries 502 to 612 mVpp of RF (`signoff/pending`). The splitter's two pat
 skew misses at every corner (`doc/failures/ss_corners.md`, `doc/failures/release_skew.md`). These
 rows stand unmet after their recorded attempts.
 
-The trim codes that the benches found at each corner (the same in the CI run and in the model bench's
-pulse runs, whose trimmed DCO frequency is given):
+The trim codes that the pulse bench found at each corner in that run, with its trimmed DCO
+frequency:
 
 | corner | drv | cap | bias code | DCO (MHz) |
 |---|---|---|---|---|
-| tt | 3 | 41 | 26 | 3494.1 |
+| tt | 3 | 41 | 26 | 3494.9 |
 | ss_cold | 6 | 20 | 44 | 3494.1 |
 | ss_hot | 7 | 44 | 41 | 3496.7 |
-| ff_cold | 1 | 49 | 15 | 3497.5 |
-| ff_hot | 1 | 31 | 19 | 3490.2 |
+| ff_cold | 1 | 50 | 15 | 3490.9 |
+| ff_hot | 1 | 31 | 19 | 3491.2 |
 
 Energy per pulse is measured for the whole transmitter only (94.4 pJ at tt, four pulses with the
 wake), not by block. Idle current by block, 50 to 100 ns after a burst at ff_hot (`make idle-table`
@@ -205,5 +199,4 @@ mapping of the RTL and 0.688 uA as routed, both from OpenSTA at ff_100C_1v95.
 The sequencer passes its self-checking testbench (0 failures in 20,000 cycles) and its reset test
 (0 unknown outputs) in Icarus, and through the stock OpenROAD flow on sky130hd it routes with no
 violation, with setup and hold slacks of 0.228 and 0.163 ns at the slow views and 1.444 and 0.272 ns
-at the fast views under a 5 % derate (`signoff sim signoff/frotx.toml seq_tb` and `flow` on the tree
-of commit 9840e1f).
+at the fast views under a 5 % derate (the seq_tb and flow benches of the CI run of a0581e2).

@@ -71,9 +71,19 @@ step from end to end, so its cost follows the devices it evaluates and the time 
   figure reads high, not low. Energy and pulses read the same (94.37 pJ, 4 of 4 at tt).
 - The DCO search runs at the deck's largest step, so that `make step-check` moves both.
 
-With the first two, a pulse run at tt took 9.7 minutes beside five others (15.487 dB, the same
-codes) and at ss_hot the same codes and windows as before; the burst at tt took 14 minutes of
-simulation and 2.3 of leakage.
+With these, a pulse run at tt took 8.9 minutes against 11.4 (15.487 dB, the same codes), and at
+ss_hot it kept the same codes and windows. The clean-clone `.ci/run` of a0581e2 then took 7244 s,
+still just over CI's 7200: its spec group 5661 s on about 720 CPU-minutes of runs, with the wake
+and dco benches reading the same figures at all five corners as before, and its faults group 1545 s.
+signoff gives each fault two of the eight cores, and nb_restored_to_vdd, aimed at band_rejection
+at five corners, ran its five pulse runs in three rounds (26 minutes). So:
+- The mismatch samples at ss_hot and the burst at 1.71 V, which ran last and added about 20
+  minutes, left the sign-off run for `make mismatch-ss-hot` and `make burst-low-supply`.
+- nb_restored_to_vdd is aimed at band_rejection_typical, the band rejection row at tt alone: one
+  pulse run, where the fault left 7 of 8 windows off rest. At ss_hot band rejection is not measured
+  on the clean circuit, so the five-corner row could never catch it.
+The faults group should then take about as long as the dco_enable_cut burst on its two cores (11
+minutes). The whole run was not repeated after these two changes.
 
 We also tried these and dropped them.
 - A largest step of 8 ps (35 points a DCO period) cut the windows transient to 5.4 minutes, but the
