@@ -280,5 +280,8 @@ burst 13 to 14. Each fault runs on a share of two cores, and nb_restored_to_vdd'
 took 26 minutes of the faults group. That fault is now judged on band_rejection_typical, the band
 rejection row at tt alone, where the clean circuit meets it: one pulse run, which with the fault
 left 7 of its 8 windows off rest (`signoff sim` of the pulse bench at tt on a patched copy of
-a0581e2). The whole `.ci/run` was not repeated after that change. The 30 minutes that CI aims at
-are not met.
+a0581e2). On a clean clone of 3355e3a, `signoff run signoff/frotx.toml --only faults` planted the
+four faults, and each failed its row within 11.4 minutes: fine_step, burst_job_tt (0 pulses),
+logic_bench and band_rejection_typical (no value). That run's clean-copy part, which the full run
+takes from its spec group, was stopped, and the whole `.ci/run` was not repeated after the change.
+The 30 minutes that CI aims at are not met.
