@@ -72,7 +72,6 @@ let t_first = 0
 let t_bpsk = 0
 let stop = 0
 let trim_mhz = 0
-let max_step = 0
 let passes = 1
 let trim_wanted = 1
 let split_bias = 1

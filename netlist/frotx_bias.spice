@@ -1,16 +1,16 @@
 * mirror unit; every weight is built from equal units so that the code steps stay binary
-.subckt frotx_bias_unit d g s
-xmn d g s s sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 holds the copy against drain voltage, lvt for headroom at ss_cold
+* n units stand as one device of multiplicity n: m copies it, and mult gives the kit's mismatch of n
+* units, so a group's current and its spread are those of its units in parallel.
+.subckt frotx_bias_unit d g s n=1
+xmn d g s s sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult={n} m={n} $ L 0.5 holds the copy against drain voltage, lvt for headroom at ss_cold
 .ends frotx_bias_unit
 
-* Four and sixteen units as one device of that multiplicity: m copies it, and mult gives the kit's
-* mismatch of that many units, so the group's current and its spread are those of the units in parallel.
 .subckt frotx_bias_unit4 d g s
-xmn d g s s sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xu d g s frotx_bias_unit n=4
 .ends frotx_bias_unit4
 
 .subckt frotx_bias_unit16 d g s
-xmn d g s s sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xu d g s frotx_bias_unit n=16
 .ends frotx_bias_unit16
 
 .subckt frotx_bias vdd vss en code5 code4 code3 code2 code1 code0 vbn vbp

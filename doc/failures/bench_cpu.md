@@ -74,7 +74,8 @@ step from end to end, so its cost follows the devices it evaluates and the time 
 With these, a pulse run at tt took 8.9 minutes against 11.4 (15.487 dB, the same codes), and at
 ss_hot it kept the same codes and windows. The clean-clone `.ci/run` of a0581e2 then took 7244 s,
 still just over CI's 7200: its spec group 5661 s on about 720 CPU-minutes of runs, with the wake
-and dco benches reading the same figures at all five corners as before, and its faults group 1545 s.
+and dco benches reading at tt the same figures as before to the last digit printed, and at the other
+corners those of the README's earlier table to its rounding, and its faults group 1545 s.
 signoff gives each fault two of the eight cores, and nb_restored_to_vdd, aimed at band_rejection
 at five corners, ran its five pulse runs in three rounds (26 minutes). So:
 - The mismatch samples at ss_hot and the burst at 1.71 V, which ran last and added about 20
