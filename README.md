@@ -74,8 +74,8 @@ in `signoff/pending` with their reasons.
 | release skew, charge centroids, 8 seeds (ps) | <= 10 | 119-239 | 108-272 | 222-367 | 82-165 | 23-85 |
 | capacitor mismatch, extracted core, 8 seeds (%) | <= 5 | 0.003-0.054 | 0.003-0.053 | 0.003-0.053 | 0.003-0.054 | 0.003-0.054 |
 | mismatch loss, 16 seeds at tt (dB) | <= 4 | -3.35 to 0.64 | | | | |
-| band rejection under mismatch, 8 seeds at ss_hot (dB) | loss <= 4 | | | not measured, 15.7-18.1 on the 4 samples at rest | | |
-| band rejection at 1.71 V, pulse bench and burst (dB) | >= 15 | | | | | 15.6 and 14.9 |
+| band rejection under mismatch, 8 seeds at ss_hot (dB) | loss <= 4 | | | fails, 4 of 8 samples not at rest, the other 4 at 15.7-18.1 | | |
+| band rejection at 1.71 V, pulse bench and burst (dB) | >= 15 | | | | | 15.6 (pulse bench) and 14.9 (burst, fails) |
 | trimmed window of each mismatch sample (ns) | 2.00 +/- 0.04 | 1.986-2.025 | | | | |
 | trim codes drv, cap, bias | | 3, 41, 26 | 6, 20, 44 | 7, 44, 41 | 1, 50, 15 | 1, 31, 19 |
 

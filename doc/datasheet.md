@@ -163,8 +163,8 @@ Rows that miss are listed with their reasons in `signoff/pending`.
 | idle current 12 to 32 ns after a burst, blocks (uA) | extracted core | <= 5 | 0.17 | 0.12 | 0.23 | 0.13 | 2.40 |
 | capacitor mismatch, 8 seeds (%) | extracted core | <= 5 | 0.054 | 0.053 | 0.053 | 0.054 | 0.054 |
 | mismatch loss, 16 seeds (dB) | extracted core | <= 4 | 0.64 | | | | |
-| band rejection under mismatch, 8 seeds (dB) | extracted core | loss <= 4 | | | not measured | | |
-| band rejection at 1.71 V, pulse bench and burst (dB) | extracted core | >= 15 | | | | | 15.6 and 14.9 |
+| band rejection under mismatch, 8 seeds (dB) | extracted core | loss <= 4 | | | fails, 4 of 8 samples not at rest | | |
+| band rejection at 1.71 V, pulse bench and burst (dB) | extracted core | >= 15 | | | | | 15.6 (pulse bench) and 14.9 (burst, fails) |
 | splitter skew, 8 seeds (ps) | extracted core | <= 10 | 45.9 | 76.7 | no figure | 21.9 | 33.0 |
 | pair mean (na+nb)/2, worse polarity, 8 seeds (% of VDD) | extracted core | 47.5-52.5 | 32.8 | 39.9 | no figure | 30.4 | 35.0 |
 | release skew, charge centroids, 8 seeds (ps) | extracted core | <= 10 | 239 | 272 | 367 | 165 | 85 |

@@ -5,8 +5,8 @@ Two runs hold this fault, and both miss on the present circuit. They stand outsi
 run, as `make mismatch-ss-hot` and `make burst-low-supply`, because with them CI on an 8-core
 machine would run past its 120 minutes (`doc/failures/bench_cpu.md`).
 
-- Band rejection under 8 mismatch seeds at ss_hot, each sample trimmed on its own die. It is not
-  measured, because the matched die leaves three bpsk-low windows 3.0 to 3.5 mV from rest, and
+- Band rejection under 8 mismatch seeds at ss_hot, each sample trimmed on its own die. It fails.
+  The matched die leaves three bpsk-low windows 3.0 to 3.5 mV from rest, and
   samples 1, 4, 7 and 8 leave 4 to 8 of their 8 windows off rest. Samples 2, 3, 5 and 6 come to
   rest and read 17.4, 18.1, 17.6 and 15.7 dB (`signoff sim signoff/frotx.toml mismatch --corner
   ss_hot --samples 8`).
